@@ -1,0 +1,19 @@
+* biquad_lq: low-Q section, f0 0.643 of the edge, Q 0.619
+.subckt biquad_lq inp inn outp outn vdd1 vdd2 vssa
+
+* transconductors
+XG1 inp inn n1n n1p vdd1 vdd2 vssa gm_cell
+XG2 n1p n1n n1p n1n vdd1 vdd2 vssa gm_cell
+XG3 n1p n1n outn outp vdd1 vdd2 vssa gm_cell
+XG4 outp outn n1p n1n vdd1 vdd2 vssa gm_cell
+
+* integrating capacitors
+XC1 n1p n1n cap_cmim w=16.27u l=16.27u ; 0.40 pF floating, the rest of C1 is the 2.5 pF per side that three cell outputs bring
+XC2 outp outn cap_cmim w=52.75u l=52.75u ; 4.17 pF floating, with Q = 0.619 and f0 = 97.6 MHz at vdd1 = 1.9 V
+
+* wire loads
+XW1 n1p vssa cparasitic c=15f
+XW2 n1n vssa cparasitic c=15f
+XW3 outp vssa cparasitic c=40f ; includes the bottom plate of XC2
+XW4 outn vssa cparasitic c=20f
+.ends biquad_lq

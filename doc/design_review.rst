@@ -1,0 +1,84 @@
+Plan review
+===========
+
+The plan of PROBIQ was reviewed before any circuit existed, by reading and hand calculation only. Each case
+below was shown by working a concrete example through the plan, and the plan was changed for it. The last
+column names the bench, row or test that now covers the case. Figures quoted from the review are hand
+estimates; the measured ones are in the datasheet and in the sign-off report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 180 MHz at slow_hot (3.0 V, wcs capacitors) needs about 1.3 times the typical transconductance at
+       0.7 of the typical mobility. With velocity saturation that takes vdd1 of 2.8 to 3.2 V, above the
+       2.8 V that a 200 mV dropout leaves.
+     - blocks edge_high
+     - Signal inverters made wider and centred at vdd1 = 1.9 V for 150 MHz at typical. Pass device sized
+       for 100 mV dropout. vset1 reaches down to 1.45 V and vset2 to 1.25 V for 120 MHz at fast_cold.
+     - edge bench (edge_low, edge_high) at every corner, and the crossing runs outside CI.
+   * - R2
+     - The vdd2 trim offset moves with vset1, while the 40 dB window is only about +-10 mV of vdd2. A
+       held offset makes the edge against vset1 peak near 150 MHz, so 180 MHz is never reached, and at
+       fast_cold it undamps biquad_hq.
+     - blocks edge_high, edge_low
+     - vset2 is trimmed afresh at every vset1 that any bench uses, for the flattest passband.
+     - ``probiq.filter.Filter.trim``, used by every tuned bench. The edge bench prints the ripple at both
+       ends of the range.
+   * - R3
+     - A bisection for 150 MHz on that peaked curve could run away, and the last trim moved the edge
+       with nothing measuring it again, so every tuned row could be taken far from 150 MHz unseen.
+     - risks every tuned row
+     - A secant search on vset1 with a fresh trim at every step, which stops only when a freshly trimmed
+       edge is within 0.2 % of its target and fails after a fixed count of steps.
+     - ``tests/test_tuning.py`` on a known curve with a peak. Every tuned bench prints the edge it reached.
+   * - R4
+     - One vdd2 serves eight cells, and mismatch of the common-mode inverters spreads each cell's net
+       conductance over about the whole 40 dB window. A DC-gain bench that trims one cell and reads the
+       same cell always passes.
+     - blocks dc_gain_mismatch, and hides it
+     - The gm_gain bench holds eight cells on common rails and reports the worst one at a single shared
+       trim. Common-mode inverters use 0.8 um channels for matching, and their gate capacitance is
+       counted in the node capacitances.
+     - gm_gain bench, rows dc_gain and dc_gain_mismatch (10 samples).
+   * - R5
+     - Both rails move the edge, so the 2 % wake tolerance is a few millivolts on each. A Vdd2 regulator
+       copied from Vdd1 at an eighth of the load lags and overshoots, and a vdd2 well below its trim
+       undamps biquad_hq.
+     - blocks wake
+     - The Vdd2 regulator is scaled to its own load and settles first. The wake bench measures the edge
+       sensitivity to each rail at the tuned point and times the combined edge error.
+     - wake bench, rows wake, vdd2_phase_margin, vdd2_gain_margin.
+   * - R6
+     - At 3 CPU minutes a bench, a full sign-off run (five corners, mismatch samples, the fault at every
+       corner) exceeds the 120 minute CI limit on two cores.
+     - risks every landing
+     - Transient benches stay under 2.5 CPU minutes and the others under 0.6. Trims evaluate a grid of
+       vset2 values in one ngspice run, and the fault aims at the stability bench.
+     - CPU times recorded from the sign-off run in the datasheet.
+   * - R7
+     - At g = 3 mS the output noise at fast_hot sits within 10 % of the 400 uVrms limit.
+     - margin
+     - g raised to 3.5 mS with the capacitors scaled to match.
+     - noise bench at every corner.
+   * - S1
+     - The filter's vset2 is the flattest passband, which corrects Q including excess phase and need not
+       null the cells' mean output conductance. A gain bench that finds its own vset2 can pass at a
+       different trim from the filter's, so ripple and DC gain could both pass at two vset2 values while
+       the filter has only one.
+     - hides dc_gain
+     - The gm_gain bench uses the vset2 that the filter's own passband trim found, at the same corner and
+       tuning, with each cell held at the DC voltages of its place in the filter.
+     - gm_gain bench.
+   * - S2
+     - Wake-up was timed at one tuning, but the inverter current more than doubles from 120 to 180 MHz and
+       the regulator must correct a larger error at either end of the range.
+     - risks wake
+     - The wake bench runs at 120, 150 and 180 MHz, each retrimmed, and reports the longest time.
+     - wake bench, row wake.

@@ -1,0 +1,1 @@
+"""Bench library for the PROBIQ filter: measurements and set-point searches."""

@@ -1,0 +1,67 @@
+"""Runs ngspice decks for command benches, on the models and netlist that the sign-off tool hands over."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+# Lines of an ngspice log that make its results worthless.
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                     r"could not find|unable to open|undefined parameter|singular matrix|gmin stepping failed|"
+                     r"source stepping failed|transient op finished", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Session:
+    """One work folder, the corner's header and the cells' netlist, and a count of the runs made."""
+
+    def __init__(self, folder=None, header=None, netlist=None):
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ".")
+        self.header = Path(header or _required("SIGNOFF_HEADER"))
+        self.netlist = Path(netlist or _required("SIGNOFF_NETLIST"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        self.runs = 0
+
+    def run(self, name, body, control):
+        """Simulate one deck and return its log. Any ngspice error raises SimulationError."""
+        self.runs += 1
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(f"* {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n"
+                        f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n{control}\n.endc\n.end\n")
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        log.write_text(text)
+        if done.returncode != 0 or (found := FAILURE.search(text)):
+            reason = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
+            raise SimulationError(f"ngspice failed on {deck} ({reason}); see {log}")
+        return text
+
+    def path(self, name):
+        return self.folder / name
+
+
+def _required(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def printed(text, name):
+    """The value that a deck printed as 'name = number'. Missing or garbled output raises SimulationError."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not found:
+        raise SimulationError(f"the deck printed no value for {name}")
+    try:
+        value = float(found[-1].split(",")[0])
+    except ValueError:
+        raise SimulationError(f"{name} = {found[-1]} is not a number") from None
+    if value != value:
+        raise SimulationError(f"{name} is NaN")
+    return value

@@ -1,0 +1,56 @@
+"""The circuit around the filter that every bench shares: supply, en, set points, source and sampler load."""
+
+SOURCE_OHMS = 50       # each side of the 100 ohm differential source
+SAMPLER_FARADS = 200e-15
+SET_OHMS = 10e3        # the lane's DAC, seen through its output resistance
+EN_OHMS = 50
+EDGE_SECONDS = 1e-9
+
+
+def netlist(vset1, vset2, en="high", signal="ac", cell="probiq"):
+    """The testbench around one probiq.
+
+    en is "high", "low" or a wake time in seconds (en rises then, with a 1 ns edge). signal is "ac" (1 V
+    differential small signal), "none", or a list of (frequency, volts peak differential) tones.
+    """
+    lines = [
+        "VDDA vdda 0 {vdd}",
+        f"VSET1 vset1_dac 0 DC {vset1:.6g}",
+        f"RSET1 vset1_dac vset1 {SET_OHMS:g}",
+        f"VSET2 vset2_dac 0 DC {vset2:.6g}",
+        f"RSET2 vset2_dac vset2 {SET_OHMS:g}",
+        _enable(en),
+        f"REN en_drive en {EN_OHMS:g}",
+        f"XDUT vdda 0 en vset1 vset2 inp inn outp outn vcm {cell}",
+        "* the stage in front centres its output on vcm",
+        "ECM cm 0 vcm 0 1",
+        *_source(signal),
+        f"RSP sp inp {SOURCE_OHMS:g}",
+        f"RSN sn inn {SOURCE_OHMS:g}",
+        "* sampler",
+        f"CLP outp 0 {SAMPLER_FARADS:g}",
+        f"CLN outn 0 {SAMPLER_FARADS:g}",
+    ]
+    return "\n".join(lines)
+
+
+def _enable(en):
+    if en == "high":
+        return "VEN en_drive 0 DC {vdd}"
+    if en == "low":
+        return "VEN en_drive 0 DC 0"
+    start = float(en)
+    return f"VEN en_drive 0 PWL(0 0 {start:.6g} 0 {start + EDGE_SECONDS:.6g} {{vdd}})"
+
+
+def _source(signal):
+    if signal == "ac":
+        return ["VSP sp cm DC 0 AC 0.5", "VSN sn cm DC 0 AC -0.5"]
+    if signal == "none":
+        return ["VSP sp cm DC 0", "VSN sn cm DC 0"]
+    lines = []
+    for side, sign in (("sp", 1), ("sn", -1)):
+        nodes = ["cm", *(f"{side}_tone{number}" for number in range(1, len(signal))), side]
+        for number, (frequency, peak) in enumerate(signal):
+            lines.append(f"V{side.upper()}{number} {nodes[number + 1]} {nodes[number]} DC 0 SIN(0 {sign * peak / 2:.6g} {frequency:.6g})")
+    return lines

@@ -1,0 +1,416 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from probiq.measure import (MeasureError, band_noise_rms, dc_gain_db, edge_hz, harmonic_dbc,
+                            loop_margins, mean_over, read_table, ripple_db, settling_time, tone,
+                            tone_gain_db, worst)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def jittered_time(step, points, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = step * (1 + 0.8 * (rng.random(points) - 0.5))
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def log_sweep(low, high, per_decade=40):
+    return np.logspace(math.log10(low), math.log10(high),
+                       int(round(per_decade * math.log10(high / low))) + 1)
+
+
+# read_table
+
+def test_read_table_transient():
+    table = read_table(CASES / "wrdata_tran.txt", ["time", "V(OUTP)", "i(vdd)"])
+    assert list(table) == ["time", "V(OUTP)", "i(vdd)"]
+    assert table["time"] == pytest.approx([0, 1e-12, 2e-12, 4e-12])
+    assert table["V(OUTP)"] == pytest.approx([1.65, 1.6501, 1.6503, 1.6507])
+    assert table["i(vdd)"][-1] == pytest.approx(-1.1504e-2)
+
+
+def test_read_table_complex_pairs():
+    table = read_table(CASES / "wrdata_ac.txt", ["frequency", "v(outp)", "v(outn)"])
+    assert table["frequency"].dtype == float
+    assert table["v(outp)"][1] == pytest.approx(9.99900845e-01 - 9.95719021e-03j)
+    assert table["v(outn)"][2] == pytest.approx(-9.99750970e-01 + 1.57787176e-02j)
+
+
+@pytest.mark.parametrize("case, names, message", [
+    ("wrdata_empty.txt", ["time"], "empty"),
+    ("wrdata_header_only.txt", ["time"], "no data rows"),
+    ("wrdata_no_header.txt", ["time"], "no header"),
+    ("wrdata_garbled.txt", ["time", "v(outn)"], "not a number"),
+    ("wrdata_truncated.txt", ["time", "v(outp)"], "2 fields"),
+    ("wrdata_missing_column.txt", ["time", "v(outn)"], r"no vector v\(outn\)"),
+    ("wrdata_nan.txt", ["frequency", "onoise_spectrum"], "nan"),
+    ("wrdata_appended.txt", ["time", "v(outp)"], "second header"),
+])
+def test_read_table_refuses(case, names, message):
+    with pytest.raises(MeasureError, match=message):
+        read_table(CASES / case, names)
+
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_table(tmp_path / "tran.txt", ["time"])
+
+
+# tones
+
+F0 = 10e6
+THIRD = 10 ** (-46 / 20)
+
+
+def two_tones(offset=1.65, amplitude=0.3, phase=0.5, seed=1):
+    t = jittered_time(1 / (100 * F0), 3000, seed)
+    y = (offset + amplitude * np.cos(2 * np.pi * F0 * t + phase)
+         + amplitude * THIRD * np.cos(2 * np.pi * 3 * F0 * t - 1.0))
+    return t, y
+
+
+def test_tone_amplitude_and_phase():
+    t, y = two_tones()
+    assert tone(t, y, F0, 10) == pytest.approx(0.3 * np.exp(0.5j), abs=1e-5)
+    t, y = two_tones(phase=-2.0, amplitude=0.05)
+    assert tone(t, y, F0, 10) == pytest.approx(0.05 * np.exp(-2.0j), abs=1e-5)
+
+
+def test_harmonic_dbc():
+    t, y = two_tones()
+    assert harmonic_dbc(t, y, F0, 3, 10) == pytest.approx(-46, abs=0.02)
+    assert harmonic_dbc(t, y, F0, 2, 10) < -100
+
+
+def test_tone_gain_db():
+    t = jittered_time(1 / (100 * F0), 3000)
+    vin = 0.2 * np.sin(2 * np.pi * F0 * t)
+    vout = 1.2 + 0.1 * np.sin(2 * np.pi * F0 * t - 1.3)
+    assert tone_gain_db(t, vin, vout, F0, 20) == pytest.approx(-6.0206, abs=1e-3)
+    assert tone_gain_db(t, vout, vin, F0, 20) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_tone_record_too_short():
+    t, y = two_tones()
+    with pytest.raises(MeasureError, match="shorter"):
+        tone(t[:400], y[:400], F0, 10)
+
+
+def test_tone_record_too_coarse():
+    t, y = two_tones()
+    with pytest.raises(MeasureError, match="coarse"):
+        harmonic_dbc(t[::5], y[::5], F0, 3, 10)
+
+
+def test_tone_nan():
+    t, y = two_tones()
+    y[-5] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        tone(t, y, F0, 10)
+
+
+# settling
+
+TAU = 10e-9
+START = 5e-9
+
+
+def first_order(rise):
+    t = jittered_time(0.05e-9, 4000)
+    return t, 1 - rise * np.exp(-np.clip(t - START, 0, None) / TAU)
+
+
+def test_settling_from_below():
+    t, y = first_order(rise=1.0)
+    assert settling_time(t, y, 1.0, 0.01, START) == pytest.approx(TAU * math.log(100), rel=1e-3)
+
+
+def test_settling_from_above():
+    t, y = first_order(rise=-0.5)
+    assert settling_time(t, y, 1.0, 0.01, START) == pytest.approx(TAU * math.log(50), rel=1e-3)
+
+
+def test_settling_takes_last_exit():
+    t = np.array([0.0, 10, 20, 30, 40, 50])
+    late = np.array([0.0, 0.995, 1.02, 0.999, 1.0, 1.0])
+    early = np.array([0.0, 1.02, 0.995, 0.999, 1.0, 1.0])
+    assert settling_time(t, late, 1.0, 0.01, 0.0) == pytest.approx(20 + 10 * 0.01 / 0.021)
+    assert settling_time(t, early, 1.0, 0.01, 0.0) == pytest.approx(10 + 10 * 0.01 / 0.025)
+    assert settling_time(t, late, 1.0, 0.01, 5.0) == pytest.approx(15 + 10 * 0.01 / 0.021)
+
+
+def test_settling_never_left():
+    t = np.array([0.0, 10, 20, 30])
+    assert settling_time(t, np.array([0.0, 1.005, 0.996, 1.0]), 1.0, 0.01, 10.0) == 0.0
+
+
+def test_settling_refuses():
+    t, y = first_order(rise=1.0)
+    with pytest.raises(MeasureError, match="still outside"):
+        settling_time(t[t < 40e-9], y[t < 40e-9], 1.0, 0.01, START)
+    with pytest.raises(MeasureError, match="outside the record"):
+        settling_time(t, y, 1.0, 0.01, t[-1] + 1e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        settling_time(t, y, 1.0, 0.01, -1e-9)
+    y[100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        settling_time(t, y, 1.0, 0.01, START)
+
+
+# loop margins
+
+def loop_of_poles(gain, poles, frequency):
+    s = 1j * frequency
+    return gain / np.prod([1 + s / pole for pole in poles], axis=0)
+
+
+def test_margins_three_equal_poles():
+    # With three equal poles at p the phase is -180 at p sqrt(3), where
+    # |T| = A0 / 8, and unity gain is at p sqrt(A0^(2/3) - 1).
+    frequency = log_sweep(1e3, 1e9)
+    pole = 1e6
+    x = math.sqrt(4 ** (2 / 3) - 1)
+    phase_margin, gain_margin, unity = loop_margins(frequency,
+                                                    loop_of_poles(4, [pole] * 3, frequency))
+    assert phase_margin == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.1)
+    assert gain_margin == pytest.approx(20 * math.log10(2), abs=0.02)
+    assert unity == pytest.approx(pole * x, rel=1e-3)
+
+
+def test_margins_spread_poles():
+    # A0 = 1000 with poles at 1 kHz, 10 MHz and 30 MHz: unity near 1 MHz
+    # where the first pole gives -89.9 degrees, the others -5.7 and -1.9.
+    frequency = log_sweep(10, 1e10)
+    poles = [1e3, 10e6, 30e6]
+    loop = loop_of_poles(1000, poles, frequency)
+
+    def gain(f):
+        return 1000 / math.prod(math.hypot(1, f / pole) for pole in poles)
+
+    def phase(f):
+        return -sum(math.degrees(math.atan(f / pole)) for pole in poles)
+
+    from scipy.optimize import brentq
+    unity = brentq(lambda f: gain(f) - 1, 1e3, 1e9)
+    crossover = brentq(lambda f: phase(f) + 180, 1e6, 1e10)
+    phase_margin, gain_margin, found = loop_margins(frequency, loop)
+    assert found == pytest.approx(unity, rel=1e-3)
+    assert phase_margin == pytest.approx(180 + phase(unity), abs=0.1)
+    assert gain_margin == pytest.approx(-20 * math.log10(gain(crossover)), abs=0.05)
+
+
+def synthetic_loop(gain_points, phase_points):
+    frequency = log_sweep(1, 1e6)
+    logf = np.log10(frequency)
+    gain_db = np.interp(logf, [x for x, _ in gain_points], [y for _, y in gain_points])
+    phase = np.interp(logf, [x for x, _ in phase_points], [y for _, y in phase_points])
+    return frequency, 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+
+
+def test_phase_margin_first_unity_crossing():
+    # |T| falls through 1 at 100 Hz, rises again and falls at 10 kHz.
+    gain = [(0, 40), (2, 0), (2.5, -10), (3, 10), (4, 0), (6, -40)]
+    early = [(0, 0), (2, -120), (4, -150), (6, -170)]
+    late = [(0, 0), (2, -150), (4, -120), (6, -170)]
+    assert loop_margins(*synthetic_loop(gain, early))[0] == pytest.approx(60, abs=0.1)
+    assert loop_margins(*synthetic_loop(gain, late))[0] == pytest.approx(30, abs=0.1)
+    assert loop_margins(*synthetic_loop(gain, early))[2] == pytest.approx(100, rel=1e-3)
+
+
+def test_gain_margin_first_phase_crossing():
+    # The phase falls through -180 at 1 kHz, comes back and falls again at 100 kHz.
+    phase = [(0, 0), (2, -120), (3, -180), (3.5, -200), (4, -150), (5, -180), (6, -200)]
+    first = [(0, 40), (2, 0), (3, -10), (5, -20), (6, -30)]
+    second = [(0, 40), (2, 0), (3, -20), (4, -20), (5, -10), (6, -30)]
+    assert loop_margins(*synthetic_loop(first, phase))[1] == pytest.approx(10, abs=0.05)
+    assert loop_margins(*synthetic_loop(second, phase))[1] == pytest.approx(20, abs=0.05)
+
+
+def test_gain_margin_bound_without_phase_crossing():
+    frequency = log_sweep(1e3, 1e9)
+    loop = loop_of_poles(1000, [1e4, 1e7], frequency)
+    phase_margin, gain_margin, _ = loop_margins(frequency, loop)
+    assert gain_margin == pytest.approx(-20 * math.log10(abs(loop[-1])))
+    assert gain_margin > 0
+
+
+def test_gain_margin_of_unstable_loop():
+    frequency = log_sweep(1e3, 1e9)
+    phase_margin, gain_margin, _ = loop_margins(frequency, loop_of_poles(20, [1e6] * 3, frequency))
+    assert phase_margin < 0
+    assert gain_margin == pytest.approx(-20 * math.log10(20 / 8), abs=0.05)
+
+
+def test_margins_refuse():
+    frequency = log_sweep(1e3, 1e9)
+    with pytest.raises(MeasureError, match="below unity"):
+        loop_margins(frequency, loop_of_poles(0.5, [1e6] * 3, frequency))
+    with pytest.raises(MeasureError, match="never falls"):
+        loop_margins(frequency, loop_of_poles(1e6, [1e8], frequency))
+    with pytest.raises(MeasureError, match="sign of T"):
+        loop_margins(frequency, -loop_of_poles(100, [1e6] * 3, frequency))
+    loop = loop_of_poles(100, [1e6] * 3, frequency)
+    loop[50] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        loop_margins(frequency, loop)
+
+
+# frequency responses
+
+def butterworth_db(frequency, edge, order, gain_db=0.0):
+    return gain_db - 10 * np.log10(1 + (frequency / edge) ** (2 * order))
+
+
+def test_edge_butterworth():
+    # -3.000 dB, not -3.0103 dB, so it sits a little below the pole radius.
+    frequency = log_sweep(1e6, 1e10)
+    expected = 150e6 * (10 ** 0.3 - 1) ** (1 / 8)
+    assert edge_hz(frequency, butterworth_db(frequency, 150e6, 4, 6.0)) == pytest.approx(
+        expected, rel=1e-3)
+    assert edge_hz(frequency, butterworth_db(frequency, 120e6, 2)) == pytest.approx(
+        120e6 * (10 ** 0.3 - 1) ** (1 / 4), rel=1e-3)
+
+
+def test_edge_first_fall():
+    frequency = log_sweep(1e6, 1e10)
+    gain = butterworth_db(frequency, 150e6, 4)
+    notch = gain - 4 * np.exp(-((np.log10(frequency) - 7.5) / 0.05) ** 2)
+    assert edge_hz(frequency, notch) == pytest.approx(
+        10 ** (7.5 - 0.05 * math.sqrt(math.log(4 / 3))), rel=2e-3)
+    assert edge_hz(frequency, gain) == pytest.approx(150e6 * (10 ** 0.3 - 1) ** (1 / 8), rel=1e-3)
+
+
+def test_edge_uses_lowest_frequency_gain():
+    # A 0.1 dB Chebyshev starts at -0.1 dB, and peaks at 0 dB.
+    b, a = signal.cheby1(4, 0.1, 2 * np.pi * 150e6, analog=True)
+    frequency = log_sweep(1e6, 1e10, 200)
+    gain = 20 * np.log10(np.abs(signal.freqs(b, a, 2 * np.pi * frequency)[1]))
+    epsilon = math.sqrt(10 ** 0.01 - 1)
+    level = 10 ** 0.3 * (1 + epsilon ** 2) - 1
+    expected = 150e6 * math.cosh(math.acosh(math.sqrt(level) / epsilon) / 4)
+    assert gain[0] == pytest.approx(-0.1, abs=1e-4)
+    assert edge_hz(frequency, gain) == pytest.approx(expected, rel=1e-3)
+
+
+def test_edge_never_falls():
+    frequency = log_sweep(1e6, 1e8)
+    with pytest.raises(MeasureError, match="never falls"):
+        edge_hz(frequency, butterworth_db(frequency, 150e6, 4))
+
+
+def test_ripple_chebyshev():
+    b, a = signal.cheby1(4, 0.1, 2 * np.pi * 150e6, analog=True)
+    frequency = log_sweep(1e6, 1e10, 200)
+    gain = 20 * np.log10(np.abs(signal.freqs(b, a, 2 * np.pi * frequency)[1]))
+    assert ripple_db(frequency, gain, 1e6, 120e6) == pytest.approx(0.1, abs=2e-3)
+
+
+def test_ripple_interpolates_ends():
+    frequency = log_sweep(1e6, 1e9, 10)
+    gain = -2 * np.log10(frequency)
+    assert ripple_db(frequency, gain, 1.5e6, 7.3e7) == pytest.approx(2 * math.log10(7.3e7 / 1.5e6))
+    assert ripple_db(frequency, -gain, 1.5e6, 7.3e7) == pytest.approx(2 * math.log10(7.3e7 / 1.5e6))
+
+
+def test_ripple_refuses():
+    frequency = log_sweep(1e6, 1e9)
+    gain = np.zeros_like(frequency)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        ripple_db(frequency, gain, 0.5e6, 1e8)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        ripple_db(frequency, gain, 1e6, 2e9)
+    gain[3] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        ripple_db(frequency, gain, 1e6, 1e8)
+
+
+# noise
+
+def test_noise_white():
+    frequency = log_sweep(1e6, 1e9)
+    density = np.full_like(frequency, 10e-9)
+    assert band_noise_rms(frequency, density, 1e6, 300e6) == pytest.approx(
+        10e-9 * math.sqrt(299e6), rel=1e-9)
+
+
+def test_noise_flicker_corner():
+    # e^2 (1 + fc/f) integrates to e^2 (f2 - f1 + fc ln(f2/f1)).
+    frequency = log_sweep(1e3, 1e10, 200)
+    density = 20e-9 * np.sqrt(1 + 5e6 / frequency)
+    low, high = 2.2e4, 4.7e8
+    expected = 20e-9 * math.sqrt(high - low + 5e6 * math.log(high / low))
+    assert band_noise_rms(frequency, density, low, high) == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_refuses():
+    frequency = log_sweep(1e6, 1e9)
+    density = np.full_like(frequency, 10e-9)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        band_noise_rms(frequency, density, 1e5, 1e8)
+    density[7] = -density[7]
+    with pytest.raises(MeasureError, match="negative"):
+        band_noise_rms(frequency, density, 1e6, 1e8)
+    density[7] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        band_noise_rms(frequency, density, 1e6, 1e8)
+
+
+# worst
+
+def test_worst_both_orders():
+    assert worst([1.0, 3.0, 2.0], "max") == 3.0
+    assert worst([3.0, 1.0, 2.0], "max") == 3.0
+    assert worst([1.0, 3.0, 2.0], "min") == 1.0
+    assert worst([2.0, 3.0, 1.0], "min") == 1.0
+    assert worst([-40.0, -52.0], "max") == -40.0
+
+
+def test_worst_refuses():
+    with pytest.raises(MeasureError, match="no values"):
+        worst([], "max")
+    with pytest.raises(MeasureError, match="NaN"):
+        worst([1.0, float("nan"), 2.0], "min")
+    with pytest.raises(MeasureError, match="sense"):
+        worst([1.0], "largest")
+
+
+# mean_over
+
+def test_mean_of_ramp_and_step():
+    t = jittered_time(1e-9, 400)
+    # a ramp of 2 V/us averages to its midpoint, and a supply current step of 10 mA counts for its share
+    assert mean_over(t, 2e6 * t, 50e-9, 250e-9) == pytest.approx(0.3, rel=1e-9)
+    current = np.where(t < 150e-9, 0.0, -10e-3)
+    assert mean_over(t, current, 100e-9, 300e-9) == pytest.approx(-7.5e-3, rel=0.02)
+
+
+def test_mean_refuses():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError, match="window"):
+        mean_over(t, t, 0.5e-6, 2e-6)
+    with pytest.raises(MeasureError, match="window"):
+        mean_over(t, t, 0.6e-6, 0.5e-6)
+    with pytest.raises(MeasureError, match="NaN"):
+        mean_over(t, np.where(t > 0.7e-6, math.nan, 1.0), 0.1e-6, 0.9e-6)
+
+
+# dc_gain_db
+
+@pytest.mark.parametrize("conductance", [35e-6, -35e-6])
+def test_dc_gain_either_sign(conductance):
+    # 3.5 mS against 35 uS is 40 dB, whichever way the net conductance leans
+    assert dc_gain_db(3.5e-3, conductance) == pytest.approx(40.0, abs=1e-9)
+    assert dc_gain_db(3.5e-3, 2 * conductance) == pytest.approx(40.0 - 6.0206, abs=1e-3)
+
+
+def test_dc_gain_refuses():
+    with pytest.raises(MeasureError, match="not positive"):
+        dc_gain_db(-3.5e-3, 35e-6)
+    with pytest.raises(MeasureError, match="no finite gain"):
+        dc_gain_db(3.5e-3, 0.0)
+    with pytest.raises(MeasureError, match="no finite gain"):
+        dc_gain_db(3.5e-3, math.nan)

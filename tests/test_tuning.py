@@ -1,0 +1,166 @@
+import math
+
+import pytest
+
+from probiq.tuning import TuningError, grid_minimum, secant_search
+
+
+class Counted:
+    def __init__(self, function):
+        self.function = function
+        self.calls = []
+
+    def __call__(self, x):
+        self.calls.append(x)
+        return self.function(x)
+
+
+def peaked_edge(vset1):
+    # Edge in MHz with a held trim offset: it peaks at 151 MHz at 1.9 V
+    # and falls to 123 MHz at 2.5 V.
+    if vset1 < 1.9:
+        return 151 - 200 * (vset1 - 1.9) ** 2
+    return 151 - 28 / 0.36 * (vset1 - 1.9) ** 2
+
+
+def monotonic_edge(vset1):
+    return 120 + 60 * math.tanh(1.2 * (vset1 - 1.45))
+
+
+# secant search
+
+def test_secant_monotonic():
+    edge = Counted(monotonic_edge)
+    x, value = secant_search(edge, 150, 1.45, 2.9, 1.8, 1.9, 0.002, 12)
+    assert abs(value - 150) <= 0.3
+    assert value == monotonic_edge(x)
+    assert x == pytest.approx(1.45 + math.atanh(0.5) / 1.2, abs=0.01)
+    assert len(edge.calls) <= 6
+    assert all(1.45 <= call <= 2.9 for call in edge.calls)
+
+
+def test_secant_from_above():
+    edge = Counted(monotonic_edge)
+    x, value = secant_search(edge, 130, 1.45, 2.9, 2.8, 2.6, 0.002, 12)
+    assert abs(value - 130) <= 0.26
+    assert len(edge.calls) <= 8
+
+
+@pytest.mark.parametrize("first, second", [(1.6, 1.7), (2.4, 2.2), (1.7, 2.2), (1.5, 2.45)])
+def test_secant_on_peaked_edge(first, second):
+    edge = Counted(peaked_edge)
+    x, value = secant_search(edge, 150, 1.45, 2.5, first, second, 0.002, 20)
+    assert abs(value - 150) <= 0.3
+    assert value == peaked_edge(x)
+    assert len(edge.calls) <= 20
+
+
+def knee_edge(vset1):
+    return 120 + 60 / (1 + math.exp(-12 * (vset1 - 2.0)))
+
+
+@pytest.mark.parametrize("curve, first, second", [
+    (knee_edge, 1.5, 1.85), (knee_edge, 1.5, 1.7), (peaked_edge, 1.85, 2.2), (peaked_edge, 1.6, 1.9)])
+def test_secant_keeps_bracket(curve, first, second):
+    edge = Counted(curve)
+    x, value = secant_search(edge, 150, 1.45, 2.5, first, second, 0.002, 30)
+    assert abs(value - 150) <= 0.3
+    below = above = None
+    for call in edge.calls:
+        if below is not None and above is not None:
+            assert min(below, above) < call < max(below, above)
+        if curve(call) < 150:
+            below = call
+        else:
+            above = call
+
+
+def test_secant_peaked_edge_from_both_ends():
+    # Both ends lie below 150 MHz, so the secant through them points out of
+    # the range and the search stops rather than guess at the peak.
+    edge = Counted(peaked_edge)
+    with pytest.raises(TuningError, match="no bracket"):
+        secant_search(edge, 150, 1.45, 2.5, 1.45, 2.5, 0.002, 20)
+    assert len(edge.calls) == 2
+
+
+def test_secant_unreachable_target():
+    edge = Counted(peaked_edge)
+    with pytest.raises(TuningError):
+        secant_search(edge, 180, 1.45, 2.5, 1.6, 1.7, 0.002, 20)
+    assert len(edge.calls) <= 20
+
+
+def test_secant_no_bracket_at_ends():
+    edge = Counted(monotonic_edge)
+    with pytest.raises(TuningError, match="no bracket"):
+        secant_search(edge, 250, 1.45, 2.9, 1.8, 1.9, 0.002, 50)
+    assert len(edge.calls) < 50
+
+
+def test_secant_count_too_small():
+    edge = Counted(monotonic_edge)
+    with pytest.raises(TuningError, match="3 evaluations"):
+        secant_search(edge, 150, 1.45, 2.9, 1.5, 2.8, 0.0001, 3)
+    assert len(edge.calls) == 3
+
+
+def test_secant_nan():
+    with pytest.raises(TuningError, match="no value"):
+        secant_search(lambda x: math.nan, 150, 1.45, 2.9, 1.8, 1.9, 0.002, 10)
+
+
+# grid trim
+
+class Grids:
+    """Counts the grids and points that a search asks for."""
+
+    def __init__(self, function):
+        self.function = function
+        self.grids = []
+
+    def __call__(self, xs):
+        self.grids.append(list(xs))
+        return [self.function(x) for x in xs]
+
+
+@pytest.mark.parametrize("centre", [1.31, 1.83, 2.4])
+def test_grid_v_shape(centre):
+    # ripple against vset2 is a V about the trim point
+    ripple = Grids(lambda vset2: 40 * abs(vset2 - centre) + 0.1)
+    x, value = grid_minimum(ripple, 1.25, 2.5, 9, 3)
+    assert x == pytest.approx(centre, abs=(2.5 - 1.25) / 8 / 4 / 4)
+    assert value == pytest.approx(ripple.function(x))
+    assert len(ripple.grids) == 3 and all(len(grid) == 9 for grid in ripple.grids)
+
+
+def test_grid_parabola_edges_inside_range():
+    ripple = Grids(lambda vset2: (vset2 - 1.25) ** 2)
+    x, _ = grid_minimum(ripple, 1.25, 2.0, 5, 4)
+    assert x == 1.25
+    assert all(1.25 <= point <= 2.0 for grid in ripple.grids for point in grid)
+
+
+@pytest.mark.parametrize("values", [[3.0, 1.0, 2.0], [2.0, 1.0, 3.0]])
+def test_grid_picks_least_either_order(values):
+    x, value = grid_minimum(lambda xs: values, 0.0, 1.0, 3, 1)
+    assert (x, value) == (0.5, 1.0)
+
+
+def test_grid_infinite_points_lose():
+    # no lowpass at some trims: those points carry an infinite ripple
+    x, value = grid_minimum(lambda xs: [math.inf if x < 0.6 else x for x in xs], 0.0, 1.0, 6, 1)
+    assert (x, value) == (pytest.approx(0.6), pytest.approx(0.6))
+
+
+def test_grid_refuses():
+    with pytest.raises(ValueError):
+        grid_minimum(lambda xs: xs, 0.0, 1.0, 2, 1)
+    with pytest.raises(ValueError):
+        grid_minimum(lambda xs: xs, 1.0, 0.0, 5, 1)
+    with pytest.raises(TuningError, match="no value"):
+        grid_minimum(lambda xs: [math.nan] * len(xs), 0.0, 1.0, 5, 1)
+    with pytest.raises(TuningError, match="no finite value"):
+        grid_minimum(lambda xs: [math.inf] * len(xs), 0.0, 1.0, 5, 1)
+    with pytest.raises(TuningError, match="values for a grid"):
+        grid_minimum(lambda xs: xs[:-1], 0.0, 1.0, 5, 1)
