@@ -1,0 +1,33 @@
+# PROBIQ: circuits, benches, model and sign-off
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+BENCHES := edge ripple hd3 gm_gain wake noise power disabled function stability startup
+
+.PHONY: setup test pytest signoff typical clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet "numpy>=2" "scipy>=1.13" "matplotlib>=3.8" "pytest>=8"
+	touch $@
+
+pytest: setup
+	$(PYTHON) -m pytest -q -p no:cacheprovider
+
+signoff: setup
+	signoff run signoff/probiq.toml
+
+test: pytest signoff
+
+# every bench once at the typical corner, printing its figures
+typical: setup
+	@for bench in $(BENCHES); do echo "== $$bench"; signoff sim signoff/probiq.toml $$bench --corner typical || exit 1; done
+
+clean:
+	rm -rf build
