@@ -8,7 +8,7 @@ def main():
     tuned = filter.Filter(session).tune(150e6)
 
     # the default solver: KLU breaks .noise
-    control = [f"noise v(outp,outn) VSP dec 100 1meg {tuned.edge:.6g}", "setplot noise1", "wrdata noise.txt onoise_spectrum"]
+    control = [f"noise v(outp,outn) VSP dec 100 1meg {2 * tuned.edge:.6g}", "setplot noise1", "wrdata noise.txt onoise_spectrum"]
     session.run("noise", testbench.netlist(tuned.vset1, tuned.vset2), "\n".join(control))
     table = measure.read_table(session.path("noise.txt"), ["frequency", "onoise_spectrum"])
     rms = measure.band_noise_rms(table["frequency"], table["onoise_spectrum"], 1e6, tuned.edge)

@@ -19,6 +19,12 @@ REGULATION_VOLTS = 0.02
 PASSBAND_LOW = 1e6
 PASSBAND_SHARE = 0.8
 
+# starting points of the edge search, from the typical corner
+CENTRE_VSET1 = 1.9
+CENTRE_EDGE = 150e6
+EDGE_PER_VOLT = 210e6
+FIRST_STEP = 0.05
+
 
 @dataclasses.dataclass
 class Response:
@@ -88,9 +94,15 @@ class Filter:
         self.log(f"trim vset1 {vset1:.4f} V: vset2 {vset2:.4f} V, edge {best.edge / 1e6:.2f} MHz, ripple {ripple:.3f} dB")
         return best
 
-    def tune(self, edge_hz, first=1.9, second=2.1):
-        """Secant search on vset1 for an edge, with vset2 trimmed afresh at every step."""
+    def tune(self, edge_hz):
+        """Secant search on vset1 for an edge, with vset2 trimmed afresh at every step.
+
+        The first two points come from the typical slope of the edge against vset1, so that a search at a
+        corner usually ends in three or four trims.
+        """
         trimmed = {}
+        first = min(max(CENTRE_VSET1 + (edge_hz - CENTRE_EDGE) / EDGE_PER_VOLT, VSET1_RANGE[0]), VSET1_RANGE[1] - FIRST_STEP)
+        second = first + FIRST_STEP
 
         def edge_at(vset1):
             trimmed[vset1] = self.trim(vset1)
