@@ -26,12 +26,12 @@ def probe(node):
     return f"v({node})" if node in ("inp", "inn", "outp", "outn") else f"v(xdut.{node})"
 
 
-def filter_voltages(session, vset1, vset2, name):
+def filter_voltages(bench, vset1, vset2, name):
     """DC voltages of every cell's nodes in the filter at these set points."""
     nodes = sorted({node for _, inputs, outputs in PLACES for node in (*inputs, *outputs)})
     control = ["op"] + [f"let node{number} = {probe(node)}\nprint node{number}" for number, node in enumerate(nodes)]
     control += ["let rail1 = v(xdut.vdd1)", "let rail2 = v(xdut.vdd2)", "print rail1 rail2"]
-    text = session.run(name, testbench.netlist(vset1, vset2), "\n".join(control))
+    text = bench.session.run(name, bench.netlist(vset1, vset2), "\n".join(control))
     voltages = {node: ngspice.printed(text, f"node{number}") for number, node in enumerate(nodes)}
     return voltages
 
@@ -68,8 +68,8 @@ def main():
     for edge in EDGES:
         tuned = bench.tune(edge)
         label = f"{edge / 1e6:.0f}"
-        gains = cell_gains(session, tuned.vset1, tuned.vset2, filter_voltages(session, tuned.vset1, tuned.vset2, f"op{label}"), f"cells{label}")
-        plain = cell_gains(session, tuned.vset1, tuned.vset1, filter_voltages(session, tuned.vset1, tuned.vset1, f"op{label}u"), f"cells{label}u")
+        gains = cell_gains(session, tuned.vset1, tuned.vset2, filter_voltages(bench, tuned.vset1, tuned.vset2, f"op{label}"), f"cells{label}")
+        plain = cell_gains(session, tuned.vset1, tuned.vset1, filter_voltages(bench, tuned.vset1, tuned.vset1, f"op{label}u"), f"cells{label}u")
         trimmed.append(measure.worst(gains, "min"))
         untrimmed.append(measure.worst(plain, "min"))
         print(f"dc_gain_{label}_db = {trimmed[-1]:.2f}")

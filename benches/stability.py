@@ -33,10 +33,11 @@ def broken_netlist(text):
     return "\n".join(lines)
 
 
-def loop_gain(session, tuned, rail, name):
+def loop_gain(bench, tuned, rail, name):
+    session = bench.session
     body = [broken_netlist(session.netlist.read_text()),
             f".param loop1={int(rail == 1)} loop2={int(rail == 2)}",
-            testbench.netlist(tuned.vset1, tuned.vset2, cell="probiq_loop")]
+            testbench.netlist(tuned.vset1, tuned.vset2, cell="probiq_loop"), bench.start]
     control = ["ac dec 40 1k 10g", f"let loop = -v(xdut.vdd{rail}) / v(xdut.sense{rail}_loop)", f"wrdata {name}.txt real(loop) imag(loop)"]
     session.run(name, "\n".join(body), "\n".join(control))
     table = measure.read_table(session.path(f"{name}.txt"), ["frequency", "real(loop)", "imag(loop)"])
@@ -50,7 +51,7 @@ def main():
     for load, edge in LOADS.items():
         tuned = bench.tune(edge)
         for rail in (1, 2):
-            phase, gain, unity = loop_gain(session, tuned, rail, f"loop{rail}_{load}")
+            phase, gain, unity = loop_gain(bench, tuned, rail, f"loop{rail}_{load}")
             margins[rail].append((phase, gain))
             print(f"vdd{rail}_{load}_phase_margin_deg = {phase:.2f}")
             print(f"vdd{rail}_{load}_gain_margin_db = {gain:.2f}")

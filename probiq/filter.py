@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from . import measure, testbench, tuning
+from . import measure, ngspice, testbench, tuning
 from .ngspice import printed
 
 VSET1_RANGE = (1.45, 2.9)
@@ -53,6 +53,14 @@ class Filter:
         self.cell = cell
         self.log = log
         self.tried = 0
+        # The rails' bias mirrors make a cold Newton start fall back to gmin stepping at every op. The
+        # first op of a bench is saved and every later deck starts from it, which is about four times faster.
+        self.start = ""
+
+    def netlist(self, vset1, vset2, **options):
+        """The testbench, starting from the saved operating point once there is one."""
+        lines = [testbench.netlist(vset1, vset2, cell=self.cell, **options)]
+        return "\n".join(lines + [self.start] if self.start else lines)
 
     def responses(self, vset1, vset2_values):
         """AC responses at one vset1 and several vset2, from one ngspice run."""
@@ -63,7 +71,10 @@ class Filter:
             control += [f"alter VSET2 dc = {vset2:.6g}", "op", f"let rail1_{number} = v(xdut.vdd1)", f"let rail2_{number} = v(xdut.vdd2)",
                         f"let outcm_{number} = (v(outp) + v(outn)) / 2", f"print rail1_{number} rail2_{number} outcm_{number}", "ac dec 100 1meg 1g", "let transfer = (v(outp) - v(outn)) / (v(sp) - v(sn))",
                         f"wrdata {name}_{number}.txt real(transfer) imag(transfer)", "destroy all"]
-        text = self.session.run(name, testbench.netlist(vset1, vset2_values[0], cell=self.cell), "\n".join(control))
+        if not self.start:
+            self.session.run("start", testbench.netlist(vset1, vset2_values[0], cell=self.cell), "op\nprint all > start_op.txt")
+            self.start = ngspice.nodesets(self.session.path("start_op.txt"))
+        text = self.session.run(name, self.netlist(vset1, vset2_values[0]), "\n".join(control))
         found = []
         for number, vset2 in enumerate(vset2_values):
             table = measure.read_table(self.session.path(f"{name}_{number}.txt"), ["frequency", "real(transfer)", "imag(transfer)"])
@@ -118,6 +129,6 @@ class Filter:
         """One transient of the testbench, with the named vectors written to a table and read back."""
         columns = " ".join(vectors)
         control = [f"tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}", f"wrdata {name}.txt {columns}"]
-        text = self.session.run(name, testbench.netlist(vset1, vset2, en=en, signal=signal, cell=self.cell), "\n".join(control))
+        text = self.session.run(name, self.netlist(vset1, vset2, en=en, signal=signal), "\n".join(control))
         table = measure.read_table(self.session.path(f"{name}.txt"), ["time", *vectors])
         return text, table

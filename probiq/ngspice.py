@@ -65,3 +65,34 @@ def printed(text, name):
     if value != value:
         raise SimulationError(f"{name} is NaN")
     return value
+
+
+def nodesets(path):
+    """.nodeset lines for every node voltage in a file written by 'print all' after an op.
+
+    Branch currents (names with '#') are skipped. A missing file, a garbled line or a file with no node
+    voltage raises SimulationError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not found:
+            raise SimulationError(f"{path}: unreadable line {line!r}")
+        name, value = found.groups()
+        if "#" in name:
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise SimulationError(f"{path}: {name} = {value} is not a number") from None
+        if volts != volts:
+            raise SimulationError(f"{path}: {name} is NaN")
+        lines.append(f".nodeset v({name})={volts:.6g}")
+    if not lines:
+        raise SimulationError(f"{path} holds no node voltage")
+    return "\n".join(lines)

@@ -2,7 +2,7 @@ import pytest
 
 from benches.stability import broken_netlist
 from probiq import testbench
-from probiq.ngspice import SimulationError, printed
+from probiq.ngspice import SimulationError, nodesets, printed
 
 CASES = "tests/cases"
 
@@ -75,3 +75,16 @@ def test_ac_source_is_one_volt_differential():
 def test_wake_edge_takes_one_nanosecond():
     line = next(line for line in testbench.netlist(1.9, 1.86, en=20e-9).split("\n") if line.startswith("VEN"))
     assert line == "VEN en_drive 0 PWL(0 0 2e-08 0 2.1e-08 {vdd})"
+
+
+# saved operating point
+
+def test_nodesets_keep_node_voltages_with_their_signs():
+    lines = nodesets(f"{CASES}/op_all.txt").split("\n")
+    assert lines == [".nodeset v(cm)=0.919572", ".nodeset v(xdut.vdd1)=1.90042", ".nodeset v(xdut.xrails.xreg1.gate)=-0.0025"]
+
+
+@pytest.mark.parametrize("name", ["op_all_garbled.txt", "op_all_currents_only.txt", "op_all_missing.txt"])
+def test_nodesets_reject_garbled_or_missing_files(name):
+    with pytest.raises(SimulationError):
+        nodesets(f"{CASES}/{name}")

@@ -1,0 +1,71 @@
+"""Start-up of bias_gen from en and from the supply ramp, timed on a copy of its nbias mirror."""
+
+from probiq import measure, ngspice
+
+EN_AT = 10e-9
+EDGE = 1e-9
+RAMP = 20e-9
+RECORD = 300e-9
+STEP = 0.05e-9
+FINAL_WINDOW = 20e-9
+BAND = 0.05
+COPY_DRAIN = 1.5
+
+# consumers' mirror gates, nbias wire, start's gates and wire
+LOAD = """VCOPY copy_drain 0 {copy_drain}
+XCOPY copy_drain nbias 0 0 sg13_hv_nmos w=4u l=2u
+CGATES nbias 0 200f
+XWIRE nbias 0 cparasitic c=60f
+CSTART start 0 100f"""
+
+
+def run(session, name, sources, begin):
+    """Copy current against time from a transient with these sources, and its settling from begin."""
+    body = "\n".join([
+        ".option method=gear reltol=1e-4",
+        sources,
+        "XDUT vdda 0 en nbias start bias_gen",
+        LOAD.format(copy_drain=COPY_DRAIN),
+    ])
+    stop = begin + RECORD
+    control = "\n".join([
+        "save i(vcopy)",
+        f"tran {STEP:g} {stop:g}",
+        "let copy = -i(vcopy)",
+        f"wrdata {name}.txt copy",
+    ])
+    session.run(name, body, control)
+    table = measure.read_table(session.path(f"{name}.txt"), ["time", "copy"])
+    time, current = table["time"], table["copy"]
+    final = measure.mean_over(time, current, stop - FINAL_WINDOW, stop)
+    if not final > 0:
+        raise measure.MeasureError(f"{name}: the copy current ends at {final:.3g} A, so the reference never started")
+    return final, measure.settling_time(time, current, final, BAND * final, begin)
+
+
+def main():
+    session = ngspice.Session()
+
+    # en rising with vdda up
+    en_sources = "\n".join([
+        "VDDA vdda 0 {vdd}",
+        f"VEN en_drive 0 PWL(0 0 {EN_AT:g} 0 {EN_AT + EDGE:g} {{vdd}})",
+        "REN en_drive en 50",
+    ])
+    current, en_time = run(session, "startup_en", en_sources, EN_AT)
+
+    # vdda ramp with en tied high, timed from 95 % of the supply
+    supply_sources = "\n".join([
+        f"VDDA vdda 0 PWL(0 0 {RAMP:g} {{vdd}})",
+        "REN vdda en 50",
+    ])
+    _, supply_time = run(session, "startup_supply", supply_sources, 0.95 * RAMP)
+
+    print(f"bias_start_ns = {max(en_time, supply_time) * 1e9:.2f}")
+    print(f"bias_start_en_ns = {en_time * 1e9:.2f}")
+    print(f"bias_start_supply_ns = {supply_time * 1e9:.2f}")
+    print(f"bias_current_ua = {current * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,39 @@
+* error_amp: NMOS-input folded cascode, out high when disabled
+.subckt error_amp vdda vssa en inp inn out nbias
+
+* enable inverter
+XMEI enb en vdda vdda sg13_hv_pmos w=1u l=0.45u
+XMEN enb en vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+
+* input pair
+XMI1 fold1 inp tail vssa sg13_hv_nmos w=20u l=1u ng=2 ; weak inversion, so gm stays high down to a 1.25 V common mode
+XMI2 fold2 inn tail vssa sg13_hv_nmos w=20u l=1u ng=2
+XMT tail nbias tailsw vssa sg13_hv_nmos w=16u l=2u ng=2 ; 80 uA, four times the bias diode
+XMTS tailsw en vssa vssa sg13_hv_nmos w=8u l=0.45u
+
+* bias branches
+XMB1 vbp nbias bias1sw vssa sg13_hv_nmos w=4u l=2u ; 20 uA
+XMB1S bias1sw en vssa vssa sg13_hv_nmos w=2u l=0.45u
+XMR1 vbp vbp vdda vdda sg13_hv_pmos w=4u l=1u
+XMB2 vcp nbias bias2sw vssa sg13_hv_nmos w=4u l=2u ; 20 uA
+XMB2S bias2sw en vssa vssa sg13_hv_nmos w=2u l=0.45u
+XMR2 vcp vcp vdda vdda sg13_hv_pmos w=0.8u l=1u ; five times the density of XMR1, so the top sources keep a little more than their saturation voltage
+XMB3 vcn vbp vdda vdda sg13_hv_pmos w=4u l=1u ; 20 uA
+XMR3 vcn vcn vssa vssa sg13_hv_nmos w=0.6u l=2u ; three times the density of the bottom mirror
+
+* folded cascode
+XMP1 fold1 vbp vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ; 100 uA each, above the whole tail so the output can sink 80 uA
+XMP2 fold2 vbp vdda vdda sg13_hv_pmos w=20u l=1u ng=2
+XMC1 mirror vcp fold1 vdda sg13_hv_pmos w=20u l=0.5u ng=2
+XMC2 out vcp fold2 vdda sg13_hv_pmos w=20u l=0.5u ng=2
+XMC3 mirror vcn bottom1 vssa sg13_hv_nmos w=6u l=0.5u
+XMC4 out vcn bottom2 vssa sg13_hv_nmos w=6u l=0.5u
+XMM1 bottom1 mirror vssa vssa sg13_hv_nmos w=6u l=2u ; 60 uA, long for a low systematic offset
+XMM2 bottom2 mirror vssa vssa sg13_hv_nmos w=6u l=2u
+
+* off state
+XMOFF1 vbp en vdda vdda sg13_hv_pmos w=1u l=0.45u
+XMOFF2 vcp en vdda vdda sg13_hv_pmos w=1u l=0.45u
+XMOFF3 vcn enb vssa vssa sg13_hv_nmos w=1u l=0.45u
+XMOFF4 out en vdda vdda sg13_hv_pmos w=2u l=0.45u ; holds a PMOS pass device off
+.ends error_amp

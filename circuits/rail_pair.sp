@@ -1,0 +1,7 @@
+* rail_pair: regulators for vdd1 and vdd2
+.subckt rail_pair vdda vssa en start vset1 vset2 vdd1 vdd2 sense1 sense2 nbias
+* vdd1 carries about three times the current of vdd2, so its pass device and decoupling are larger.
+* ccomp on XREG1 alone sets the vdd1 compensation.
+XREG1 vdda vssa en start vset1 vdd1 sense1 nbias rail_regulator wpass=1000u fingers=100 ccomp=3p cdecouple=70p wstart=0.5u
+XREG2 vdda vssa en start vset2 vdd2 sense2 nbias rail_regulator wpass=400u fingers=40 ccomp=4p cdecouple=45p wstart=1u
+.ends rail_pair
