@@ -129,6 +129,8 @@ class Filter:
         """One transient of the testbench, with the named vectors written to a table and read back."""
         columns = " ".join(vectors)
         control = [f"tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}", f"wrdata {name}.txt {columns}"]
-        text = self.session.run(name, self.netlist(vset1, vset2, en=en, signal=signal), "\n".join(control))
+        # the saved operating point has the rails up, so it only helps a record that starts enabled
+        circuit = self.netlist(vset1, vset2, en=en, signal=signal) if en == "high" else testbench.netlist(vset1, vset2, en=en, signal=signal, cell=self.cell)
+        text = self.session.run(name, circuit, "\n".join(control))
         table = measure.read_table(self.session.path(f"{name}.txt"), ["time", *vectors])
         return text, table

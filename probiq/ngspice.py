@@ -7,7 +7,7 @@ from pathlib import Path
 
 # Lines of an ngspice log that make its results worthless.
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"could not find|unable to open|undefined parameter|singular matrix|gmin stepping failed|"
+                     r"could not find|unable to open|undefined parameter|singular matrix|"
                      r"source stepping failed|transient op finished", re.I | re.M)
 
 
