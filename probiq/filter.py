@@ -13,6 +13,9 @@ VSET2_LOW = 1.25
 TRIM_POINTS = 9
 TRIM_ROUNDS = 3
 TRIM_SPAN = 0.4          # first round of the trim, below vset1
+TRIM_NEAR = 0.05         # either side of the offset of an earlier trim
+TRIM_NEAR_ROUNDS = 2
+START_SPAN = 0.1         # of vset1 that one saved operating point serves
 EDGE_TOLERANCE = 0.002   # of the target edge
 TUNING_STEPS = 8
 REGULATION_VOLTS = 0.02
@@ -53,14 +56,22 @@ class Filter:
         self.cell = cell
         self.log = log
         self.tried = 0
-        # The rails' bias mirrors make a cold Newton start fall back to gmin stepping at every op. The
-        # first op of a bench is saved and every later deck starts from it, which is about four times faster.
-        self.start = ""
+        # The rails' bias mirrors make a cold Newton start fall back to gmin stepping at every op. One op
+        # is saved for each stretch of vset1 and later decks start from the nearest, about four times faster.
+        self.starts = {}
+        self.trimmed = {}
+
+    def start(self, vset1, vset2):
+        """.nodeset lines from the saved operating point nearest vset1, made first if none is near."""
+        if not self.starts or min(abs(saved - vset1) for saved in self.starts) > START_SPAN:
+            name = f"start{len(self.starts) + 1}"
+            self.session.run(name, testbench.netlist(vset1, vset2, cell=self.cell), f"op\nprint all > {name}_op.txt")
+            self.starts[vset1] = ngspice.nodesets(self.session.path(f"{name}_op.txt"))
+        return self.starts[min(self.starts, key=lambda saved: abs(saved - vset1))]
 
     def netlist(self, vset1, vset2, **options):
-        """The testbench, starting from the saved operating point once there is one."""
-        lines = [testbench.netlist(vset1, vset2, cell=self.cell, **options)]
-        return "\n".join(lines + [self.start] if self.start else lines)
+        """The testbench, starting from a saved operating point."""
+        return "\n".join([testbench.netlist(vset1, vset2, cell=self.cell, **options), self.start(vset1, vset2)])
 
     def responses(self, vset1, vset2_values):
         """AC responses at one vset1 and several vset2, from one ngspice run."""
@@ -71,9 +82,6 @@ class Filter:
             control += [f"alter VSET2 dc = {vset2:.6g}", "op", f"let rail1_{number} = v(xdut.vdd1)", f"let rail2_{number} = v(xdut.vdd2)",
                         f"let outcm_{number} = (v(outp) + v(outn)) / 2", f"print rail1_{number} rail2_{number} outcm_{number}", "ac dec 100 1meg 1g", "let transfer = (v(outp) - v(outn)) / (v(sp) - v(sn))",
                         f"wrdata {name}_{number}.txt real(transfer) imag(transfer)", "destroy all"]
-        if not self.start:
-            self.session.run("start", testbench.netlist(vset1, vset2_values[0], cell=self.cell), "op\nprint all > start_op.txt")
-            self.start = ngspice.nodesets(self.session.path("start_op.txt"))
         text = self.session.run(name, self.netlist(vset1, vset2_values[0]), "\n".join(control))
         found = []
         for number, vset2 in enumerate(vset2_values):
@@ -89,8 +97,30 @@ class Filter:
         return found
 
     def trim(self, vset1):
-        """The vset2 of the flattest passband at this vset1, never above vset1."""
-        low = max(VSET2_LOW, vset1 - TRIM_SPAN)
+        """The vset2 of the flattest passband at this vset1, never above vset1.
+
+        Once the bench has trimmed, the offset vset1 - vset2 of the nearest earlier trim centres a narrow
+        first grid. A best point on an end of that grid sends the search back to the whole span.
+        """
+        best = None
+        if self.trimmed:
+            nearest = min(self.trimmed.values(), key=lambda response: abs(response.vset1 - vset1))
+            centre = vset1 - (nearest.vset1 - nearest.vset2)
+            low, high = max(VSET2_LOW, centre - TRIM_NEAR), min(vset1, centre + TRIM_NEAR)
+            if low < high:
+                best = self._flattest(vset1, low, high, TRIM_NEAR_ROUNDS)
+                if best is not None and (best.vset2 <= low or (high < vset1 and best.vset2 >= high)):
+                    best = None
+        if best is None:
+            low = max(VSET2_LOW, vset1 - TRIM_SPAN)
+            best = self._flattest(vset1, low, vset1, TRIM_ROUNDS)
+        if best is None:
+            raise tuning.TuningError(f"no vset2 from {low:.3f} to {vset1:.3f} V gives a lowpass at vset1 = {vset1:.3f} V")
+        self.trimmed[vset1] = best
+        self.log(f"trim vset1 {vset1:.4f} V: vset2 {best.vset2:.4f} V, edge {best.edge / 1e6:.2f} MHz, ripple {best.ripple:.3f} dB")
+        return best
+
+    def _flattest(self, vset1, low, high, rounds):
         seen = {}
 
         def ripple_at(values):
@@ -98,29 +128,31 @@ class Filter:
                 seen[response.vset2] = response
             return [seen[value].ripple for value in values]
 
-        vset2, ripple = tuning.grid_minimum(ripple_at, low, vset1, TRIM_POINTS, TRIM_ROUNDS)
-        best = seen[vset2]
-        if not math.isfinite(ripple):
-            raise tuning.TuningError(f"no vset2 from {low:.3f} to {vset1:.3f} V gives a lowpass at vset1 = {vset1:.3f} V")
-        self.log(f"trim vset1 {vset1:.4f} V: vset2 {vset2:.4f} V, edge {best.edge / 1e6:.2f} MHz, ripple {ripple:.3f} dB")
-        return best
+        vset2, ripple = tuning.grid_minimum(ripple_at, low, high, TRIM_POINTS, rounds)
+        return seen[vset2] if math.isfinite(ripple) else None
 
     def tune(self, edge_hz):
         """Secant search on vset1 for an edge, with vset2 trimmed afresh at every step.
 
-        The first two points come from the typical slope of the edge against vset1, so that a search at a
-        corner usually ends in three or four trims.
+        A fresh bench starts from the typical slope of the edge against vset1. Later searches in the same
+        bench start from the trims already made, which are evaluations of the same curve.
         """
-        trimmed = {}
-        first = min(max(CENTRE_VSET1 + (edge_hz - CENTRE_EDGE) / EDGE_PER_VOLT, VSET1_RANGE[0]), VSET1_RANGE[1] - FIRST_STEP)
-        second = first + FIRST_STEP
+        known = sorted(((vset1, response.edge) for vset1, response in self.trimmed.items()),
+                       key=lambda point: abs(point[1] - edge_hz), reverse=True)[-2:]
+        second = None
+        if len(known) == 2 and known[0][1] != known[1][1]:
+            (x0, e0), (x1, e1) = known
+            first = x1 + (edge_hz - e1) * (x1 - x0) / (e1 - e0)
+        elif known:
+            first = known[-1][0] + (edge_hz - known[-1][1]) / EDGE_PER_VOLT
+        else:
+            first = CENTRE_VSET1 + (edge_hz - CENTRE_EDGE) / EDGE_PER_VOLT
+            second = first + FIRST_STEP
+        first = min(max(first, VSET1_RANGE[0]), VSET1_RANGE[1] - FIRST_STEP)
 
-        def edge_at(vset1):
-            trimmed[vset1] = self.trim(vset1)
-            return trimmed[vset1].edge
-
-        vset1, _ = tuning.secant_search(edge_at, edge_hz, *VSET1_RANGE, first, second, EDGE_TOLERANCE, TUNING_STEPS)
-        response = trimmed[vset1]
+        vset1, _ = tuning.secant_search(lambda x: self.trim(x).edge, edge_hz, *VSET1_RANGE, first, second,
+                                        EDGE_TOLERANCE, TUNING_STEPS, known)
+        response = self.trimmed[vset1]
         self.log(f"tuned to {edge_hz / 1e6:.1f} MHz: vset1 {response.vset1:.4f} V, vset2 {response.vset2:.4f} V, "
                  f"edge {response.edge / 1e6:.3f} MHz, ripple {response.ripple:.3f} dB")
         return response

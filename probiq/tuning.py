@@ -14,20 +14,27 @@ def _evaluate(function, x):
     return float(value)
 
 
-def secant_search(function, target, low, high, first, second, tolerance, count):
+def secant_search(function, target, low, high, first, second, tolerance, count, known=()):
     """Find x in [low, high] where function(x) is within tolerance * |target| of target.
 
     Starts from `first` and `second` and steps by the secant through the two
-    latest points, clipped into [low, high]. Once two points lie on both
+    latest points, clipped into [low, high]. `known` holds (x, value) pairs
+    of the same function evaluated earlier. They count as points of the
+    search, the last one nearest the start, and `second` may then be None
+    so that the first secant runs through `first` and the last known point.
+    A known point that already meets the tolerance is returned as it is. Once two points lie on both
     sides of the target they are kept as a bracket, and a step that would
     leave the bracket is replaced by bisection. Returns (x, value) of the
     first point that meets the tolerance. Raises TuningError when `count`
-    evaluations pass without one, or when both ends of the range lie on the
+    new evaluations pass without one, or when both ends of the range lie on the
     same side of the target and the secant has nowhere new to go.
     """
     if not low < high:
         raise ValueError(f"empty range {low} to {high}")
-    if not (low <= first <= high and low <= second <= high) or first == second:
+    starts = [first] if second is None else [first, second]
+    if second is None and not known:
+        raise ValueError("a search with no known point needs two starting points")
+    if not all(low <= x <= high for x in starts) or len(set(starts)) != len(starts):
         raise ValueError(f"starting points {first} and {second} must differ and lie "
                          f"in {low} to {high}")
     if count < 1:
@@ -36,10 +43,13 @@ def secant_search(function, target, low, high, first, second, tolerance, count):
     allowed = tolerance * abs(target)
     points = []
     below = above = None
+    evaluations = 0
 
-    def probe(x):
-        nonlocal below, above
-        value = _evaluate(function, x)
+    def probe(x, value=None):
+        nonlocal below, above, evaluations
+        if value is None:
+            value = _evaluate(function, x)
+            evaluations += 1
         points.append((x, value))
         if value < target:
             below = (x, value)
@@ -58,13 +68,17 @@ def secant_search(function, target, low, high, first, second, tolerance, count):
     def visited(x):
         return any(abs(x - seen) <= 1e-12 * (high - low) for seen, _ in points)
 
-    for x in (first, second):
+    for x, value in known:
+        if probe(x, float(value)):
+            return points[-1]
+
+    for x in starts:
         if probe(x):
             return points[-1]
-        if len(points) == count:
+        if evaluations == count:
             break
 
-    while len(points) < count:
+    while evaluations < count:
         (x0, v0), (x1, v1) = points[-2], points[-1]
         step = None
         if v1 != v0:

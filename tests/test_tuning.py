@@ -55,6 +55,47 @@ def test_secant_on_peaked_edge(first, second):
     assert len(edge.calls) <= 20
 
 
+def test_secant_seeded_with_known_points():
+    edge = Counted(monotonic_edge)
+    known = [(1.8, monotonic_edge(1.8)), (1.9, monotonic_edge(1.9))]
+    x, value = secant_search(edge, 170, 1.45, 2.9, 2.1, None, 0.002, 12, known)
+    assert abs(value - 170) <= 0.34
+    assert value == monotonic_edge(x)
+    assert 1.8 not in edge.calls and 1.9 not in edge.calls
+    assert edge.calls[0] == 2.1
+
+
+def test_secant_seeded_needs_fewer_evaluations():
+    plain, seeded = Counted(monotonic_edge), Counted(monotonic_edge)
+    secant_search(plain, 170, 1.45, 2.9, 1.9, 2.0, 0.002, 12)
+    known = [(1.9, monotonic_edge(1.9)), (2.0, monotonic_edge(2.0))]
+    secant_search(seeded, 170, 1.45, 2.9, 2.2, None, 0.002, 12, known)
+    assert len(seeded.calls) < len(plain.calls)
+
+
+def test_secant_returns_a_known_point_that_meets_the_target():
+    edge = Counted(monotonic_edge)
+    target = monotonic_edge(1.9)
+    x, value = secant_search(edge, target, 1.45, 2.9, 2.1, None, 0.002, 12, [(2.4, monotonic_edge(2.4)), (1.9, target)])
+    assert (x, value) == (1.9, target)
+    assert edge.calls == []
+
+
+def test_secant_counts_only_new_evaluations():
+    # both known points lie below 190, so the count of 2 allows two new
+    # evaluations, not none
+    edge = Counted(monotonic_edge)
+    known = [(1.6, monotonic_edge(1.6)), (1.7, monotonic_edge(1.7))]
+    with pytest.raises(TuningError):
+        secant_search(edge, 179.9, 1.45, 2.9, 1.8, None, 0.0001, 2, known)
+    assert len(edge.calls) == 2
+
+
+def test_secant_needs_two_starts_without_known_points():
+    with pytest.raises(ValueError):
+        secant_search(monotonic_edge, 150, 1.45, 2.9, 1.9, None, 0.002, 12)
+
+
 def knee_edge(vset1):
     return 120 + 60 / (1 + math.exp(-12 * (vset1 - 2.0)))
 
