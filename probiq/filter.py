@@ -10,14 +10,14 @@ from .ngspice import printed
 
 VSET1_RANGE = (1.45, 2.9)
 VSET2_LOW = 1.25
-TRIM_POINTS = 9
+TRIM_POINTS = 13
 TRIM_ROUNDS = 3
 TRIM_SPAN = 0.4          # first round of the trim, below vset1
-TRIM_NEAR = 0.05         # either side of the offset of an earlier trim
+TRIM_NEAR = 0.04         # either side of the offset of an earlier trim
 TRIM_NEAR_ROUNDS = 2
 START_SPAN = 0.1         # of vset1 that one saved operating point serves
 EDGE_TOLERANCE = 0.002   # of the target edge
-TUNING_STEPS = 8
+TUNING_STEPS = 10
 REGULATION_VOLTS = 0.02
 PASSBAND_LOW = 1e6
 PASSBAND_SHARE = 0.8

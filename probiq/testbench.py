@@ -14,6 +14,9 @@ def netlist(vset1, vset2, en="high", signal="ac", cell="probiq"):
     differential small signal), "none", or a list of (frequency, volts peak differential) tones.
     """
     lines = [
+        "* A disabled filter floats on leakage alone, and at -20 C its operating point fails without a 1 Tohm",
+        "* shunt on every node. The shunts add under 1 nA of supply current.",
+        ".option rshunt=1e12",
         "VDDA vdda 0 {vdd}",
         f"VSET1 vset1_dac 0 DC {vset1:.6g}",
         f"RSET1 vset1_dac vset1 {SET_OHMS:g}",

@@ -1,0 +1,79 @@
+# Design failures
+
+Each entry is a failure met while building PROBIQ, with its cause and the fix. Figures are from the schematic.
+
+## Plan against simulation
+
+**Vdd2 carries a third of the Vdd1 current, not an eighth.** With ideal rails at vdd1 = 1.9 V and vdd2 35 mV
+below it, the filter draws 8.0 mA from vdd1 and 2.3 mA from vdd2 at typical, and 48 and 17 mA at 2.9 V. The
+self-connected inverters 4 and 5 are as large as the cross-coupled 3 and 6, so they carry as much current. The
+Vdd2 regulator was sized for this load, with a 400 um pass device against 1000 um for Vdd1.
+
+**The trim offset is 30 to 50 mV over the tuning range at typical**, against the plan's rule of 0.3 V per volt
+of vset1. It grows to about 140 mV at vset1 = 2.9 V. The trim search still spans 0.4 V below vset1 on its first
+grid, so the measured offset only sets how narrow a later trim may start.
+
+## Regulators
+
+**Wake took 220 to 320 ns in the first cut.** The error amplifier's 80 uA tail had to slew 10 pF of pass gate
+by 0.8 to 1.5 V, and nbias only arrives about 20 ns after en. A start amplifier biased by the start pulse alone
+now drives the pass gate for the first 30 ns, and the compensation was cut to 3 pF and the Vdd1 decoupling to
+70 pF.
+
+**The start amplifier leaked into the pass gate after start fell.** The pair conducted from its diode PMOS to the
+gate through the floating tail, which left vdd1 15 mV low and the loop with 4 dB of DC gain at slow_hot and
+2.5 V. A series switch on the gate side and a pull-up on the mirror keep it off.
+
+**Pre-charging the pass gate from a replica diode made wake worse** (124 to 185 ns, vdd2 overshoot up to 1.2 V),
+because one pre-charge current can't fit loads from 1 to 50 mA. It was dropped for the start amplifier.
+
+**Vdd2 had 33 degrees of phase margin at slow_cold and 1.6 V** with 1.2 pF of compensation and 30 pF of
+decoupling, because the output pole of the lightest load sat too low. Raised to 4 pF and 45 pF.
+
+**vdd2 dips while vdd1 is still low (open).** The cross-coupled PMOS devices of the cells conduct backwards from
+the outputs into vdd1, so Vdd2 sees a heavy load until vdd1 comes up. In the regulator's own wake deck vdd2 dips
+74 to 120 mV below its final value at fast_cold. Holding the Vdd2 start amplifier until vdd1 follows is the likely
+fix and has not been tried.
+
+**A tenth of the Vdd1 compensation does not break the loop at the fast corners.** The pass device's own gate
+capacitance (about 2.5 pF) stays on the node, so the dominant pole only moves about two times. In the
+regulator's own loop deck the phase margin falls to 44, 32 and 41 degrees at typical, slow_cold and slow_hot,
+and stays at 50 and 54 degrees at fast_cold and fast_hot. The planted fault is still caught by the
+vdd1_phase_margin row, which must hold at every corner.
+
+## Bias generator
+
+**Start-up latched at 141 to 370 uA.** The start-up kick pulled the mirror gate to vssa and its sense sat on the
+resistor top. With the gate that low the follower can't conduct, the resistor top stayed at 0.2 V and the kick
+never released. The sense moved to nbias, which rises whenever the output branch runs, and the kick device was
+made long (2 um).
+
+**Kicking the resistor top or the follower gate started slowly** (32 to 45 ns from en), because the core nodes
+then move at only about 20 uA. The kick now pulls the mirror gate, with the nbias sense above.
+
+**A supply ramp with en already high gave no start pulse.** The one-shot's delay capacitor went to vssa, so its
+node started at 0 V, which is already the state after the pulse. It now goes to vdda.
+
+**nbias overshot to 1.35 V and settled in 23 ns at slow_hot**, from large mirror gates (8/2 um) and a late kick
+release. The mirrors are now 4/1 um, with a wider sense and the long kick device.
+
+**A switch that pre-charged nbias from the resistor top made the reference ring** for 55 ns, because it put the
+output diode in parallel with the reference's own diode and made the loop regenerative. It was removed.
+
+## Benches and measurements
+
+**Every operating point of the whole filter fell back to gmin stepping** once the regulators were in, which made
+a trim run four times slower than with ideal rails. The error amplifiers' bias mirrors (a PMOS diode fed from
+nbias) don't converge from a cold Newton start. Each bench now saves one operating point per 0.1 V of vset1 and
+starts later decks from it with .nodeset lines. A saved point from a far vset1 is worse than none, so a new one is
+made when vset1 moves further.
+
+**A recovered operating point was read as a failure.** The log check treated "gmin stepping failed" as fatal,
+although source stepping then found the point. Only a failed source stepping or a transient operating point now
+voids a run.
+
+**The noise integral stopped short of the edge.** A decade sweep ending at the edge ends one step below it. The
+noise sweep now runs to twice the edge and the integral is cut at the edge.
+
+**ngspice's meas with `when` on a vector made by `let` returned 0** instead of failing. Every crossing, settling
+time and margin is measured in Python (probiq/measure.py), with its own tests.
