@@ -12,6 +12,7 @@ def main():
     # VDDA's current flows into its plus node, so the supply delivers -i(vdda)
     current = -measure.mean_over(table["time"], table["i(vdda)"], SETTLE, STOP)
     print(f"disabled_ua = {current * 1e6:.4f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

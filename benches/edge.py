@@ -48,6 +48,7 @@ def main():
     print(f"vset1_low_v = {low.vset1:.4f}")
     print(f"vset1_high_v = {high.vset1:.4f}")
     print(f"ngspice_runs = {bench.session.runs}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -24,6 +24,7 @@ def main():
     print(f"stopband_gain_db = {stopband:.3f}")
     print(f"selectivity_db = {passband - stopband:.3f}")
     print(f"edge_mhz = {tuned.edge / 1e6:.3f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

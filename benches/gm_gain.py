@@ -77,6 +77,7 @@ def main():
         print(f"trim_offset_{label}_mv = {(tuned.vset1 - tuned.vset2) * 1e3:.1f}")
     print(f"dc_gain_db = {measure.worst(trimmed, 'min'):.2f}")
     print(f"dc_gain_untrimmed_db = {measure.worst(untrimmed, 'min'):.2f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

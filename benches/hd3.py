@@ -16,6 +16,7 @@ def main():
     print(f"hd3_dbc = {measure.harmonic_dbc(table['time'], output, TONE, 3, CYCLES):.2f}")
     print(f"hd2_dbc = {measure.harmonic_dbc(table['time'], output, TONE, 2, CYCLES):.2f}")
     print(f"edge_mhz = {tuned.edge / 1e6:.3f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

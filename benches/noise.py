@@ -14,6 +14,7 @@ def main():
     rms = measure.band_noise_rms(table["frequency"], table["onoise_spectrum"], 1e6, tuned.edge)
     print(f"noise_uvrms = {rms * 1e6:.2f}")
     print(f"edge_mhz = {tuned.edge / 1e6:.3f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ def main():
     power = -measure.mean_over(table["time"], table["v(vdda)"] * table["i(vdda)"], SETTLE, STOP)
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"edge_mhz = {tuned.edge / 1e6:.3f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

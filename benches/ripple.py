@@ -9,6 +9,7 @@ def main():
     print(f"edge_mhz = {tuned.edge / 1e6:.3f}")
     print(f"vset1_v = {tuned.vset1:.4f}")
     print(f"vset2_v = {tuned.vset2:.4f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

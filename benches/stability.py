@@ -59,6 +59,7 @@ def main():
     for rail in (1, 2):
         print(f"vdd{rail}_phase_margin_deg = {measure.worst([phase for phase, _ in margins[rail]], 'min'):.2f}")
         print(f"vdd{rail}_gain_margin_db = {measure.worst([gain for _, gain in margins[rail]], 'min'):.2f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

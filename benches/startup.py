@@ -65,6 +65,7 @@ def main():
     print(f"bias_start_en_ns = {en_time * 1e9:.2f}")
     print(f"bias_start_supply_ns = {supply_time * 1e9:.2f}")
     print(f"bias_current_ua = {current * 1e6:.3f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

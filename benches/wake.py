@@ -42,6 +42,7 @@ def main():
         print(f"edge_per_vdd1_{label}_mhz_per_v = {rail1 / 1e6:.2f}")
         print(f"edge_per_vdd2_{label}_mhz_per_v = {rail2 / 1e6:.2f}")
     print(f"wake_ns = {measure.worst(times, 'max') * 1e9:.2f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

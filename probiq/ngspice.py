@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -96,3 +97,9 @@ def nodesets(path):
     if not lines:
         raise SimulationError(f"{path} holds no node voltage")
     return "\n".join(lines)
+
+
+def cpu_seconds():
+    """CPU time of this bench so far, its ngspice runs included."""
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))

@@ -2,7 +2,7 @@ import pytest
 
 from benches.stability import broken_netlist
 from probiq import testbench
-from probiq.ngspice import SimulationError, nodesets, printed
+from probiq.ngspice import SimulationError, cpu_seconds, nodesets, printed
 
 CASES = "tests/cases"
 
@@ -88,3 +88,13 @@ def test_nodesets_keep_node_voltages_with_their_signs():
 def test_nodesets_reject_garbled_or_missing_files(name):
     with pytest.raises(SimulationError):
         nodesets(f"{CASES}/{name}")
+
+
+# bench CPU time
+
+def test_cpu_seconds_counts_work_done_here():
+    before = cpu_seconds()
+    total = 0
+    while cpu_seconds() - before < 0.05:
+        total += sum(range(1000))
+    assert 0.05 <= cpu_seconds() - before < 1.0
