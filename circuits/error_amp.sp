@@ -1,15 +1,17 @@
 * error_amp: NMOS-input folded cascode, out high when disabled
-.subckt error_amp vdda vssa en inp inn out nbias
+.subckt error_amp vdda vssa en inp inn out nbias slices=1
+* The core is built of identical slices of 80 uA tail each, so gm and the output slew current scale with
+* slices while every current density, and so the bias points, stays the same.
 
 * enable inverter
 XMEI enb en vdda vdda sg13_hv_pmos w=1u l=0.45u
 XMEN enb en vssa vssa sg13_hv_nmos w=0.5u l=0.45u
 
 * input pair
-XMI1 fold1 inp tail vssa sg13_hv_nmos w=20u l=1u ng=2 ; weak inversion, so gm stays high down to a 1.25 V common mode
-XMI2 fold2 inn tail vssa sg13_hv_nmos w=20u l=1u ng=2
-XMT tail nbias tailsw vssa sg13_hv_nmos w=16u l=2u ng=2 ; 80 uA, four times the bias diode
-XMTS tailsw en vssa vssa sg13_hv_nmos w=8u l=0.45u
+XMI1 fold1 inp tail vssa sg13_hv_nmos w={20u*slices} l=1u ng={2*slices} ; weak inversion, so gm stays high down to a 1.25 V common mode
+XMI2 fold2 inn tail vssa sg13_hv_nmos w={20u*slices} l=1u ng={2*slices}
+XMT tail nbias tailsw vssa sg13_hv_nmos w={16u*slices} l=2u ng={2*slices} ; 80 uA a slice, four times the bias diode
+XMTS tailsw en vssa vssa sg13_hv_nmos w={8u*slices} l=0.45u ng={slices}
 
 * bias branches
 XMB1 vbp nbias bias1sw vssa sg13_hv_nmos w=4u l=2u ; 20 uA
@@ -22,14 +24,14 @@ XMB3 vcn vbp vdda vdda sg13_hv_pmos w=4u l=1u ; 20 uA
 XMR3 vcn vcn vssa vssa sg13_hv_nmos w=0.6u l=2u ; three times the density of the bottom mirror
 
 * folded cascode
-XMP1 fold1 vbp vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ; 100 uA each, above the whole tail so the output can sink 80 uA
-XMP2 fold2 vbp vdda vdda sg13_hv_pmos w=20u l=1u ng=2
-XMC1 mirror vcp fold1 vdda sg13_hv_pmos w=20u l=0.5u ng=2
-XMC2 out vcp fold2 vdda sg13_hv_pmos w=20u l=0.5u ng=2
-XMC3 mirror vcn bottom1 vssa sg13_hv_nmos w=6u l=0.5u
-XMC4 out vcn bottom2 vssa sg13_hv_nmos w=6u l=0.5u
-XMM1 bottom1 mirror vssa vssa sg13_hv_nmos w=6u l=2u ; 60 uA, long for a low systematic offset
-XMM2 bottom2 mirror vssa vssa sg13_hv_nmos w=6u l=2u
+XMP1 fold1 vbp vdda vdda sg13_hv_pmos w={20u*slices} l=1u ng={2*slices} ; 100 uA a slice each, above the whole tail so the output can sink 80 uA a slice
+XMP2 fold2 vbp vdda vdda sg13_hv_pmos w={20u*slices} l=1u ng={2*slices}
+XMC1 mirror vcp fold1 vdda sg13_hv_pmos w={20u*slices} l=0.5u ng={2*slices}
+XMC2 out vcp fold2 vdda sg13_hv_pmos w={20u*slices} l=0.5u ng={2*slices}
+XMC3 mirror vcn bottom1 vssa sg13_hv_nmos w={6u*slices} l=0.5u ng={slices}
+XMC4 out vcn bottom2 vssa sg13_hv_nmos w={6u*slices} l=0.5u ng={slices}
+XMM1 bottom1 mirror vssa vssa sg13_hv_nmos w={6u*slices} l=2u ng={slices} ; 60 uA a slice, long for a low systematic offset
+XMM2 bottom2 mirror vssa vssa sg13_hv_nmos w={6u*slices} l=2u ng={slices}
 
 * off state
 XMOFF1 vbp en vdda vdda sg13_hv_pmos w=1u l=0.45u
