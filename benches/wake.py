@@ -14,9 +14,10 @@ NUDGE = 0.005
 
 def sensitivities(bench, tuned):
     """Edge against each rail, from AC runs with each set point moved by a few millivolts."""
-    lower, upper = bench.responses(tuned.vset1 - NUDGE, [tuned.vset2])[0], bench.responses(tuned.vset1 + NUDGE, [tuned.vset2])[0]
+    lower = bench.responses(tuned.vset1 - NUDGE, [tuned.vset2], operating=True)[0]
+    upper = bench.responses(tuned.vset1 + NUDGE, [tuned.vset2], operating=True)[0]
     rail1 = (upper.edge - lower.edge) / (upper.vdd1 - lower.vdd1)
-    lower, upper = bench.responses(tuned.vset1, [tuned.vset2 - NUDGE, tuned.vset2 + NUDGE])
+    lower, upper = bench.responses(tuned.vset1, [tuned.vset2 - NUDGE, tuned.vset2 + NUDGE], operating=True)
     rail2 = (upper.edge - lower.edge) / (upper.vdd2 - lower.vdd2)
     return rail1, rail2
 

@@ -73,21 +73,28 @@ class Filter:
         """The testbench, starting from a saved operating point."""
         return "\n".join([testbench.netlist(vset1, vset2, cell=self.cell, **options), self.start(vset1, vset2)])
 
-    def responses(self, vset1, vset2_values):
-        """AC responses at one vset1 and several vset2, from one ngspice run."""
+    def responses(self, vset1, vset2_values, operating=False):
+        """AC responses at one vset1 and several vset2, from one ngspice run.
+
+        The rails and output common mode are read only with operating=True, because an op of its own before
+        each AC doubles the cost of a trim grid. Without it they stay NaN.
+        """
         self.tried += 1
         name = f"ac{self.tried}"
         control = []
         for number, vset2 in enumerate(vset2_values):
-            control += [f"alter VSET2 dc = {vset2:.6g}", "op", f"let rail1_{number} = v(xdut.vdd1)", f"let rail2_{number} = v(xdut.vdd2)",
-                        f"let outcm_{number} = (v(outp) + v(outn)) / 2", f"print rail1_{number} rail2_{number} outcm_{number}", "ac dec 100 1meg 1g", "let transfer = (v(outp) - v(outn)) / (v(sp) - v(sn))",
+            control.append(f"alter VSET2 dc = {vset2:.6g}")
+            if operating:
+                control += ["op", f"let rail1_{number} = v(xdut.vdd1)", f"let rail2_{number} = v(xdut.vdd2)",
+                            f"let outcm_{number} = (v(outp) + v(outn)) / 2", f"print rail1_{number} rail2_{number} outcm_{number}"]
+            control += ["ac dec 100 1meg 1g", "let transfer = (v(outp) - v(outn)) / (v(sp) - v(sn))",
                         f"wrdata {name}_{number}.txt real(transfer) imag(transfer)", "destroy all"]
         text = self.session.run(name, self.netlist(vset1, vset2_values[0]), "\n".join(control))
         found = []
         for number, vset2 in enumerate(vset2_values):
             table = measure.read_table(self.session.path(f"{name}_{number}.txt"), ["frequency", "real(transfer)", "imag(transfer)"])
-            response = Response(vset1, vset2, printed(text, f"rail1_{number}"), printed(text, f"rail2_{number}"), printed(text, f"outcm_{number}"),
-                                table["frequency"], table["real(transfer)"] + 1j * table["imag(transfer)"])
+            levels = [printed(text, f"{level}_{number}") if operating else math.nan for level in ("rail1", "rail2", "outcm")]
+            response = Response(vset1, vset2, *levels, table["frequency"], table["real(transfer)"] + 1j * table["imag(transfer)"])
             try:
                 response.edge = measure.edge_hz(response.frequency, response.gain_db)
                 response.ripple = measure.ripple_db(response.frequency, response.gain_db, PASSBAND_LOW, PASSBAND_SHARE * response.edge)
@@ -116,6 +123,7 @@ class Filter:
             best = self._flattest(vset1, low, vset1, TRIM_ROUNDS)
         if best is None:
             raise tuning.TuningError(f"no vset2 from {low:.3f} to {vset1:.3f} V gives a lowpass at vset1 = {vset1:.3f} V")
+        best = self.responses(vset1, [best.vset2], operating=True)[0]
         self.trimmed[vset1] = best
         self.log(f"trim vset1 {vset1:.4f} V: vset2 {best.vset2:.4f} V, edge {best.edge / 1e6:.2f} MHz, ripple {best.ripple:.3f} dB")
         return best

@@ -17,8 +17,7 @@ grid, so the measured offset only sets how narrow a later trim may start.
 
 **Wake took 220 to 320 ns in the first cut.** The error amplifier's 80 uA tail had to slew 10 pF of pass gate
 by 0.8 to 1.5 V, and nbias only arrives about 20 ns after en. A start amplifier biased by the start pulse alone
-now drives the pass gate for the first 30 ns, and the compensation was cut to 3 pF and the Vdd1 decoupling to
-70 pF.
+now drives the pass gate for the first 30 ns, and the Vdd1 decoupling was cut to 70 pF.
 
 **The start amplifier leaked into the pass gate after start fell.** The pair conducted from its diode PMOS to the
 gate through the floating tail, which left vdd1 15 mV low and the loop with 4 dB of DC gain at slow_hot and
@@ -35,11 +34,18 @@ the outputs into vdd1, so Vdd2 sees a heavy load until vdd1 comes up. In the reg
 74 to 120 mV below its final value at fast_cold. Holding the Vdd2 start amplifier until vdd1 follows is the likely
 fix and has not been tried.
 
-**A tenth of the Vdd1 compensation does not break the loop at the fast corners.** The pass device's own gate
-capacitance (about 2.5 pF) stays on the node, so the dominant pole only moves about two times. In the
-regulator's own loop deck the phase margin falls to 44, 32 and 41 degrees at typical, slow_cold and slow_hot,
-and stays at 50 and 54 degrees at fast_cold and fast_hot. The planted fault is still caught by the
-vdd1_phase_margin row, which must hold at every corner.
+**A tenth of the Vdd1 compensation did not break the loop.** With 3 pF of compensation the pass device's own
+gate capacitance (about 2.5 pF in the loop) was as large as the capacitor, so a tenth of it only doubled the
+unity-gain frequency, and the stability bench still gave 48 to 56 degrees of phase margin. A sound regulator has
+its compensation capacitor set the dominant pole. The Vdd1 capacitor is now 15 pF, and the error amplifier is
+built of three identical slices so that its transconductance and slew current rise with it while every bias point
+stays where it was. The unity-gain frequency stays at 11 to 13 MHz, and a tenth of the capacitor now moves it to
+34 to 50 MHz and takes the phase margin to 26 to 36 degrees at every corner.
+
+**With the 15 pF capacitor and the first start tail, wake grew to 98 to 183 ns,** because the 17.5 pF gate node
+can't be pulled far by a 0.5 um start tail in 30 ns, and afterwards the amplifier slews it at only about 14 mV/ns.
+The start tail was widened to 3 um. A 4 um tail overshot vdd1 by 300 to 400 mV at the fast corners and settled
+later, so 3 um gave the best worst case.
 
 ## Bias generator
 
