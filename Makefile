@@ -25,9 +25,9 @@ signoff: setup
 
 test: pytest signoff
 
-# every bench once at the typical corner, printing its figures
+# every bench once at the typical corner, printing its rows; a missed row fails the target after all have run
 typical: setup
-	@for bench in $(BENCHES); do echo "== $$bench"; signoff sim signoff/probiq.toml $$bench --corner typical || exit 1; done
+	@status=0; for bench in $(BENCHES); do echo "== $$bench"; signoff sim signoff/probiq.toml $$bench --corner typical --samples 0 || status=1; done; exit $$status
 
 clean:
 	rm -rf build
