@@ -30,10 +30,8 @@ def filter_voltages(bench, vset1, vset2, name):
     """DC voltages of every cell's nodes in the filter at these set points."""
     nodes = sorted({node for _, inputs, outputs in PLACES for node in (*inputs, *outputs)})
     control = ["op"] + [f"let node{number} = {probe(node)}\nprint node{number}" for number, node in enumerate(nodes)]
-    control += ["let rail1 = v(xdut.vdd1)", "let rail2 = v(xdut.vdd2)", "print rail1 rail2"]
     text = bench.session.run(name, bench.netlist(vset1, vset2), "\n".join(control))
-    voltages = {node: ngspice.printed(text, f"node{number}") for number, node in enumerate(nodes)}
-    return voltages
+    return {node: ngspice.printed(text, f"node{number}") for number, node in enumerate(nodes)}
 
 
 def cell_gains(session, vset1, vset2, voltages, name):

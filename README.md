@@ -61,7 +61,7 @@ holds at every corner of the specification unless it names fewer. "Worst" is the
 
 The planted fault (the Vdd1 compensation capacitor at a tenth of its value) is caught by the vdd1_phase_margin
 row in the same run. Not built yet, and listed in `signoff/pending`: the error and noise model with its row and
-its planted fault, and the layout of biquad_hq with its extraction, its own configuration and its planted fault.
+its planted fault, the layout of biquad_hq with its extraction, its own configuration and its planted fault, the runs at the crossings of the corner ranges outside CI, and the record of what changed from the 5 V double-poly original.
 
 ### Bench CPU time
 

@@ -1,53 +1,63 @@
 # Design failures
 
-Each entry is a failure met while building PROBIQ, with its cause and the fix. Figures are from the schematic.
+Each entry is a failure met while building PROBIQ, with its cause and the fix. Every figure is from the schematic
+and names its run. "The sign-off run" is the full `signoff run signoff/probiq.toml` of 2026-12-23 whose figures
+are in the README. The block decks were run outside sign-off, on the same models and corner settings, to
+design one block against the whole filter as its load.
 
 ## Plan against simulation
 
-**Vdd2 carries a third of the Vdd1 current, not an eighth.** With ideal rails at vdd1 = 1.9 V and vdd2 35 mV
-below it, the filter draws 8.0 mA from vdd1 and 2.3 mA from vdd2 at typical, and 48 and 17 mA at 2.9 V. The
-self-connected inverters 4 and 5 are as large as the cross-coupled 3 and 6, so they carry as much current. The
-Vdd2 regulator was sized for this load, with a 400 um pass device against 1000 um for Vdd1.
+**Vdd2 carries a third of the Vdd1 current, not an eighth.** In an operating-point deck of the two biquads and
+vcm_ref on ideal rails (vdd2 35 mV below vdd1), the filter draws 8.0 mA from vdd1 and 2.3 mA from vdd2 at typical
+and 1.9 V, and 48 and 17 mA at 2.9 V. The self-connected inverters 4 and 5 are as large as the cross-coupled 3 and
+6, so they carry as much current. The Vdd2 regulator was sized for this load, with a 400 um pass device against
+1000 um for Vdd1.
 
-**The trim offset is 30 to 50 mV over the tuning range at typical**, against the plan's rule of 0.3 V per volt
-of vset1. It grows to about 140 mV at vset1 = 2.9 V. The trim search still spans 0.4 V below vset1 on its first
-grid, so the measured offset only sets how narrow a later trim may start.
+**The trim offset moves far less than the plan's 0.3 V per volt of vset1.** In the sign-off run at typical,
+vset1 - vset2 is 29, 38 and 47 mV at the 120, 150 and 180 MHz tunings (gm_gain bench) and 142 mV at
+vset1 = 2.9 V (edge bench). The trim still spans 0.4 V below vset1 on its first grid, so the measured offset only
+sets how narrow a later trim may start.
 
 ## Regulators
 
-**Wake took 220 to 320 ns in the first cut.** The error amplifier's 80 uA tail had to slew 10 pF of pass gate
-by 0.8 to 1.5 V, and nbias only arrives about 20 ns after en. A start amplifier biased by the start pulse alone
-now drives the pass gate for the first 30 ns, and the Vdd1 decoupling was cut to 70 pF.
+**Wake took 220 to 320 ns in the first cut** (the regulator's own wake deck). The error amplifier's 80 uA tail
+had to slew 10 pF of pass gate by 0.8 to 1.5 V, and nbias only arrives about 20 ns after en. A start amplifier
+biased by the start pulse alone now drives the pass gate for the first 30 ns, and the Vdd1 decoupling was cut to
+70 pF.
 
 **The start amplifier leaked into the pass gate after start fell.** The pair conducted from its diode PMOS to the
-gate through the floating tail, which left vdd1 15 mV low and the loop with 4 dB of DC gain at slow_hot and
-2.5 V. A series switch on the gate side and a pull-up on the mirror keep it off.
+gate through the floating tail, which left vdd1 15 mV low and the loop with 4 dB of DC gain at slow_hot and 2.5 V
+(the regulator's own loop deck). A series switch on the gate side and a pull-up on the mirror keep it off.
 
-**Pre-charging the pass gate from a replica diode made wake worse** (124 to 185 ns, vdd2 overshoot up to 1.2 V),
-because one pre-charge current can't fit loads from 1 to 50 mA. It was dropped for the start amplifier.
+**Pre-charging the pass gate from a replica diode made wake worse** (124 to 185 ns and vdd2 overshoot up to 1.2 V
+in the regulator's own wake deck), because one pre-charge current can't fit loads from 1 to 50 mA. It was dropped
+for the start amplifier.
 
 **Vdd2 had 33 degrees of phase margin at slow_cold and 1.6 V** with 1.2 pF of compensation and 30 pF of
-decoupling, because the output pole of the lightest load sat too low. Raised to 4 pF and 45 pF.
-
-**vdd2 dips while vdd1 is still low (open).** The cross-coupled PMOS devices of the cells conduct backwards from
-the outputs into vdd1, so Vdd2 sees a heavy load until vdd1 comes up. In the regulator's own wake deck vdd2 dips
-74 to 120 mV below its final value at fast_cold. Holding the Vdd2 start amplifier until vdd1 follows is the likely
-fix and has not been tried.
+decoupling (the regulator's own loop deck), because the output pole of the lightest load sat too low. Raised to
+4 pF and 45 pF.
 
 **A tenth of the Vdd1 compensation did not break the loop.** With 3 pF of compensation the pass device's own
 gate capacitance (about 2.5 pF in the loop) was as large as the capacitor, so a tenth of it only doubled the
-unity-gain frequency, and the stability bench still gave 48 to 56 degrees of phase margin. A sound regulator has
-its compensation capacitor set the dominant pole. The Vdd1 capacitor is now 15 pF, and the error amplifier is
-built of three identical slices so that its transconductance and slew current rise with it while every bias point
-stays where it was. The unity-gain frequency stays at 11 to 13 MHz, and a tenth of the capacitor now moves it to
-34 to 50 MHz and takes the phase margin to 26 to 36 degrees at every corner.
+unity-gain frequency. The planted fault went uncaught in a sign-off run of that design, with 48 to 56 degrees of
+phase margin. A sound regulator has its compensation capacitor set the dominant pole. The Vdd1 capacitor is now
+15 pF, and the error amplifier is built of three identical slices so that its transconductance and slew current
+rise with it while every bias point stays where it was. In the sign-off run the unity-gain frequency is 11 to
+13 MHz, and the fault takes the phase margin to 26 to 36 degrees at every corner.
 
-**With the 15 pF capacitor and the first start tail, wake grew to 98 to 183 ns,** because the 17.5 pF gate node
-can't be pulled far by a 0.5 um start tail in 30 ns, and afterwards the amplifier slews it at only about 14 mV/ns.
-The start tail was widened to 3 um. A 4 um tail overshot vdd1 by 300 to 400 mV at the fast corners and settled
-later, so 3 um gave the best worst case.
+**With the 15 pF capacitor and the first start tail, wake grew to 98 to 183 ns** (the regulator's own wake deck),
+because a 0.5 um start tail can't pull the 17.5 pF gate node far in 30 ns, and afterwards the amplifier slews it
+at only about 14 mV/ns. The start tail was widened to 3 um. A 4 um tail overshot vdd1 by 300 to 400 mV at the fast
+corners and settled later, so 3 um gave the best worst case.
+
+**vdd2 dips while vdd1 is still low (open).** The cross-coupled PMOS devices of the cells conduct backwards from
+the outputs into vdd1, so Vdd2 sees a heavy load until vdd1 comes up. In the regulator's own wake deck vdd2 dips
+74 to 120 mV below its final value at fast_cold. The wake row still holds (117.9 ns at worst in the sign-off run).
+Holding the Vdd2 start amplifier until vdd1 follows is the likely fix and has not been tried.
 
 ## Bias generator
+
+All figures here are from the bias generator's own decks and its start-up bench run outside sign-off.
 
 **Start-up latched at 141 to 370 uA.** The start-up kick pulled the mirror gate to vssa and its sense sat on the
 resistor top. With the gate that low the follower can't conduct, the resistor top stayed at 0.2 V and the kick
@@ -69,14 +79,26 @@ output diode in parallel with the reference's own diode and made the loop regene
 ## Benches and measurements
 
 **Every operating point of the whole filter fell back to gmin stepping** once the regulators were in, which made
-a trim run four times slower than with ideal rails. The error amplifiers' bias mirrors (a PMOS diode fed from
-nbias) don't converge from a cold Newton start. Each bench now saves one operating point per 0.1 V of vset1 and
-starts later decks from it with .nodeset lines. A saved point from a far vset1 is worse than none, so a new one is
+a trim run four times slower than with ideal rails (7.8 s against 2.1 s for one 9-point trim run at typical). The
+error amplifiers' bias mirrors (a PMOS diode fed from nbias) don't converge from a cold Newton start. Each bench
+now saves one operating point per 0.1 V of vset1 and starts later decks from it with .nodeset lines. A saved
+point from a far vset1 is worse than none (gmin stepping at every op of the edge bench at 2.9 V), so a new one is
 made when vset1 moves further.
+
+**The disabled operating point failed at slow_cold,** which voided the wake and function benches there in the
+first sign-off run. With en low the filter floats on leakage alone, and at -20 C gmin and source stepping both
+failed. Every testbench now has a 1 Tohm shunt on each node (under 1 nA of supply current in all), and the
+records that start disabled no longer take the enabled operating point as their start.
 
 **A recovered operating point was read as a failure.** The log check treated "gmin stepping failed" as fatal,
 although source stepping then found the point. Only a failed source stepping or a transient operating point now
 voids a run.
+
+**The edge search missed its 0.2 % tolerance in a mismatch sample** of the gm_gain bench (sample 5 in the first
+sign-off run, closest 119.76 MHz for 120 MHz after 8 steps). The trim grid ended at 3 mV of vset2, and at
+245 MHz per volt of vdd2 that moved a fresh trim's edge by up to 0.4 MHz, more than the 0.24 MHz tolerance, so
+the search chased grid noise. The trim grid now has 13 points and ends near 1 mV, and the search may take 10
+steps. Every sample tunes in the later sign-off runs.
 
 **The noise integral stopped short of the edge.** A decade sweep ending at the edge ends one step below it. The
 noise sweep now runs to twice the edge and the integral is cut at the edge.
