@@ -35,10 +35,4 @@ XC1U22 n1n n1p cap_cmim w=9.14u l=9.14u
 XC2U1 outp outn cap_cmim w=9.14u l=9.14u ; C2 totals 1.8 pF per side with the sampler, gm4 input and cell outputs
 XC2U2 outn outp cap_cmim w=9.14u l=9.14u
 XC2U3 outp outn cap_cmim w=9.14u l=9.14u
-
-* wire loads
-XW1 n1p vssa cparasitic c=25f
-XW2 n1n vssa cparasitic c=25f
-XW3 outp vssa cparasitic c=15f
-XW4 outn vssa cparasitic c=15f
 .ends biquad_hq

@@ -11,9 +11,11 @@ XG4 outp outn n1p n1n vdd1 vdd2 vssa gm_cell
 XC1 n1p n1n cap_cmim w=16.27u l=16.27u ; 0.40 pF floating, the rest of C1 is the 2.5 pF per side that three cell outputs bring
 XC2 outp outn cap_cmim w=52.75u l=52.75u ; 4.17 pF floating, with Q = 0.619 and f0 = 97.6 MHz at vdd1 = 1.9 V
 
-* wire loads
-XW1 n1p vssa cparasitic c=15f
-XW2 n1n vssa cparasitic c=15f
-XW3 outp vssa cparasitic c=40f ; includes the bottom plate of XC2
-XW4 outn vssa cparasitic c=20f
+* wire loads, with the cells' own pins and wiring on each net
+XW1 n1p vssa cparasitic c=47f ; three cell outputs and two inputs
+XW2 n1n vssa cparasitic c=47f
+XW3 outp vssa cparasitic c=52f ; includes the bottom plate of XC2
+XW4 outn vssa cparasitic c=32f
+XW5 inp vssa cparasitic c=4f
+XW6 inn vssa cparasitic c=4f
 .ends biquad_lq

@@ -22,10 +22,4 @@ XMP5 outn outn vdd2 vdd2 sg13_hv_pmos w=76u l=0.8u ng=8 ; as XMP4
 * feedthrough compensation
 XCF1 inp outn cap_cmim w=5.8u l=5.8u ; 50 fF, the gate-drain capacitance of inverter 1 at the trip point
 XCF2 inn outp cap_cmim w=5.8u l=5.8u ; as XCF1
-
-* wire loads
-XW1 outp vssa cparasitic c=8f
-XW2 outn vssa cparasitic c=8f
-XW3 inp vssa cparasitic c=4f
-XW4 inn vssa cparasitic c=4f
 .ends gm_cell
