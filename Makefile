@@ -7,6 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 BENCHES := edge ripple hd3 gm_gain wake noise power disabled function stability startup
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test pytest signoff typical clean
 
@@ -20,8 +21,9 @@ $(VENV)/.done: pyproject.toml
 pytest: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
+# every configuration in signoff/, whole; a failed one fails the target after all have run
 signoff: setup
-	signoff run signoff/probiq.toml
+	@status=0; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -8,8 +8,8 @@ XG3 n1p n1n outn outp vdd1 vdd2 vssa gm_cell
 XG4 outp outn n1p n1n vdd1 vdd2 vssa gm_cell
 
 * integrating capacitors
-XC1 n1p n1n cap_cmim w=16.27u l=16.27u ; 0.40 pF floating, the rest of C1 is the 2.5 pF per side that three cell outputs bring
-XC2 outp outn cap_cmim w=52.75u l=52.75u ; 4.17 pF floating, with Q = 0.619 and f0 = 97.6 MHz at vdd1 = 1.9 V
+XC1 n1p n1n cap_cmim w=20.57u l=20.57u ; 0.63 pF floating, the rest of C1 is the 2.7 pF per side that three cell outputs and two inputs bring
+XC2 outp outn cap_cmim w=55.97u l=55.97u ; 4.70 pF floating, for Q = 0.615 and f0 at 1/1.463 of biquad_hq's with the net conductance at zero
 
 * wire loads, with the cells' own pins and wiring on each net
 XW1 n1p vssa cparasitic c=47f ; three cell outputs and two inputs
