@@ -1,9 +1,11 @@
 # Design failures
 
 Each entry is a failure met while building PROBIQ, with its cause and the fix. Every figure is from the schematic
-and names its run. "The sign-off run" is the full `signoff run signoff/probiq.toml` of 2026-12-23 whose figures
-are in the README. The block decks were run outside sign-off, on the same models and corner settings, to
-design one block against the whole filter as its load.
+unless it says extracted, and names its run. "The first sign-off run" is the full `signoff run
+signoff/probiq.toml` at commit c31f79f, and "the sign-off run" is the latest one, whose figures are in the README.
+"A gm_gain run" is `signoff sim signoff/probiq.toml gm_gain` at the corner and sample count given, on the commit
+named. The block decks were run outside sign-off, on the same models and corner settings, to design one block
+against the whole filter as its load.
 
 ## Plan against simulation
 
@@ -54,6 +56,40 @@ corners and settled later, so 3 um gave the best worst case.
 the outputs into vdd1, so Vdd2 sees a heavy load until vdd1 comes up. In the regulator's own wake deck vdd2 dips
 74 to 120 mV below its final value at fast_cold. The wake row still holds (117.9 ns at worst in the sign-off run).
 Holding the Vdd2 start amplifier until vdd1 follows is the likely fix and has not been tried.
+
+## DC gain under mismatch
+
+The dc_gain_mismatch row holds the worst of the eight cells at the filter's own vset2 trim in each of 10 samples at
+typical. The passband trim sets vset2, and with it the mean net conductance of the cells, so the row depends on
+where the flattest passband leaves that mean as much as on the spread of the cells around it.
+
+**The gain bench read other cells than the filter's.** The gain deck held its eight cells after the rails, while
+the filter expanded its support blocks first, so the cells took other mismatch draws. The deck now expands the
+biquads' cells and capacitors in the filter's order, probiq expands its biquads first, and the bench checks that the
+cells' DC currents add up to zero on every node of the filter. In the typical 10-sample gm_gain run at commit
+adbc2a9 the largest sum is 0.0003 uA. With one extra capacitor put ahead of the cells in the gain deck, the
+same check left 20 and 37 uA on a node in samples 1 and 2, so a deck that reads other cells fails. With the
+filter's own draws and the first capacitors, 1 of 10 samples was under 40 dB (38.23 dB in sample 5, a run on
+commit 557b266), and the mean net conductance at 150 MHz ranged from -0.65 to +0.04 % of g.
+
+**Attempt 1: the feedthrough capacitors barely move the trim.** Typical gm_gain runs with the feedthrough
+capacitors at 30, 38, 44 and 50 fF (commit 557b266 with only those changed) left the mean net conductance at
+150 MHz at -0.46, -0.35, -0.31 and -0.34 % of g. The trim grid itself moves the mean by about 0.05 %, so the lever
+is only about 0.005 % per fF, and centring would have needed about 110 fF, twice the gate-drain capacitance that the
+capacitors cancel. They were left at 50 fF.
+
+**Attempt 2: the sections' Q was low at zero net conductance.** A second-order fit to each section's response in
+the tuned filter (typical, 150 MHz, AC runs of the testbench at several vset2) gave Q of 0.609 and 2.148 where the
+cells' net conductance is zero, and 0.615 and 2.202 at the flattest trim. Both sections were short of the Q that the
+trim wants by 1 to 2.5 %, so the trim bought it back with a negative mean conductance (-0.34 % of g). The likely
+cause is less cell capacitance on C1 than the plan estimated, which the fit can't tell apart from other causes.
+From the fit, biquad_hq's unit capacitor
+was raised from 0.125 to 0.154 pF, which raises C1 more than C2 because C2 holds the fixed sampler, and biquad_lq's
+capacitors were set for the same Q and section ratio (0.40 to 0.63 pF and 4.17 to 4.70 pF). The typical mean moved
+to +0.06 % of g at 150 MHz, and in the typical 10-sample gm_gain run at commit adbc2a9 every sample held 40 dB
+(41.16 to 48.25 dB, the worst at sample 8 on the positive side, +0.85 % of g). The edge at a given vset1 fell by
+about 10 %, so 150 MHz now takes vset1 = 1.98 V at typical, and edge_high at slow_hot is 200.7 MHz. The corners
+without mismatch give 44.8 dB (fast_hot) to 54.4 dB (slow_hot).
 
 ## Bias generator
 
