@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 BENCHES := edge ripple hd3 gm_gain wake noise power disabled function stability startup
 
-.PHONY: setup test pytest signoff typical clean
+.PHONY: setup test pytest signoff typical crossings clean
 
 setup: $(VENV)/.done
 
@@ -28,6 +28,22 @@ test: pytest signoff
 # every bench once at the typical corner, printing its rows; a missed row fails the target after all have run
 typical: setup
 	@status=0; for bench in $(BENCHES); do echo "== $$bench"; signoff sim signoff/probiq.toml $$bench --corner typical --samples 0 || status=1; done; exit $$status
+
+# each block's shortest bench once at every crossing of the corner ranges, two runs at a time, then the record
+# in doc/crossings.md; a missed or failed line fails the target after the record is written
+CROSSINGS := crossings/probiq.toml
+
+crossings: setup
+	rm -rf build/crossings
+	@started="$$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	$(MAKE) --no-print-directory -j2 $$($(PYTHON) -m probiq.crossings runs $(CROSSINGS) build/crossings); \
+	$(PYTHON) -m probiq.crossings record $(CROSSINGS) build/crossings --commit "$$(git describe --always --dirty)" \
+		--date "$$started" --output doc/crossings.md
+
+# a run that fails still leaves its log, which the record reads
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	-signoff sim $(CROSSINGS) $(notdir $*) --corner $(notdir $(@D)) --samples 0 --out build/crossings/$* > $@ 2>&1
 
 clean:
 	rm -rf build

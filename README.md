@@ -105,6 +105,7 @@ not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 ```
 make typical    # every bench once at the typical corner, printing its rows
+make crossings  # each block's shortest bench at the crossings of the corner ranges, into doc/crossings.md
 make test       # the unit tests, then the whole sign-off run (signoff run signoff/probiq.toml)
 ```
 
@@ -121,5 +122,6 @@ designing with `signoff sim signoff/probiq.toml BENCH --corner typical` (with bu
 | benches/ | one command bench per bench name of the specification |
 | probiq/ | testbench, trim and tuning search, ngspice runner and the measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs, which CI does not run |
 | tests/ | unit tests of the measurements and searches, their inputs, and the planted faults |
-| doc/ | the plan review table and the design failures |
+| doc/ | the plan review table, the design failures and the generated record of the crossing runs |
