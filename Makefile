@@ -34,11 +34,11 @@ typical: setup
 CROSSINGS := crossings/probiq.toml
 
 crossings: setup
-	rm -rf build/crossings
-	@started="$$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	$(MAKE) --no-print-directory -j2 $$($(PYTHON) -m probiq.crossings runs $(CROSSINGS) build/crossings); \
+	rm -rf build/crossings && mkdir -p build/crossings
+	date -u '+%Y-%m-%d %H:%M UTC' > build/crossings/started
+	$(MAKE) --no-print-directory -j2 $$($(PYTHON) -m probiq.crossings runs $(CROSSINGS) build/crossings)
 	$(PYTHON) -m probiq.crossings record $(CROSSINGS) build/crossings --commit "$$(git describe --always --dirty)" \
-		--date "$$started" --output doc/crossings.md
+		--date "$$(cat build/crossings/started)" --output doc/crossings.md
 
 # a run that fails still leaves its log, which the record reads
 build/crossings/%.log:
