@@ -82,3 +82,51 @@ estimates; the measured ones are in the datasheet and in the sign-off report.
      - risks wake
      - The wake bench runs at 120, 150 and 180 MHz, each retrimmed, and reports the longest time.
      - wake bench, row wake.
+
+Review of the first corner run
+------------------------------
+
+The first landing was reviewed on a fresh clone. Cases V1 to V5 were measured with the project's own benches,
+and V6 to V9 come from a reading of the plan changes, so their numbers were estimates. The figures in the fix
+column are from the schematic unless they say extracted, and name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ngspice hands out mismatch draws in expansion order. The gain deck held its cells after the rails while
+       the filter expanded vcm_ref first, so the gain row read other cells than the ones that the filter
+       trimmed (typical sample 5 moved from 38.3 to 40.6 dB with one vcm_ref added ahead of the cells).
+     - hides dc_gain_mismatch
+     - probiq expands its biquads first, and the gain deck expands the biquads' cells and capacitors in the
+       filter's order, read from the netlist. The bench checks that the cells' DC currents add up to zero on
+       every node of the filter, which only the filter's own draws give (0.0003 uA at most in the 10 typical
+       samples, against 20 to 37 uA with one draw shifted). A biquad that is not built of gm_cell instances,
+       such as an extracted layout, can't be mirrored, and the bench prints how many cells carry the filter's
+       draws.
+     - gm_gain (figure cells_with_filter_draws, and the current check in every run), rows dc_gain and
+       dc_gain_mismatch.
+   * - V4
+     - HD3 was read at the 150 MHz tuning only, while the inverters are least linear at the lowest overdrive
+       (-57.6 dBc at 120 MHz and fast_cold against -62.7 dBc at 150 MHz).
+     - margin
+     - The hd3 bench tunes to 120, 150 and 180 MHz and reports the worst. At typical the 120 MHz tuning is the
+       worst (-61.7 dBc against -66.5 and -70.1 dBc).
+     - hd3 and hd3_stretch at every corner.
+   * - V7
+     - Centring the mean net conductance alone was estimated to pass all ten samples with a probability of
+       about 0.56, and 1.9 times the matching area does not fit C1 of biquad_lq or C2 of biquad_hq.
+     - blocks dc_gain_mismatch
+     - Both sections were 1 to 2.5 % short of the Q that the passband trim wants where the cells' net
+       conductance is zero, so the trim left the mean at -0.34 % of g. The capacitor ratios were reset
+       (biquad_hq unit from 0.125 to 0.154 pF, biquad_lq to 0.63 and 4.70 pF), which centres the typical mean
+       near +0.06 % of g with the common-mode inverters and the impedance level unchanged. All ten typical
+       samples then hold 41.2 to 48.3 dB. The feedthrough capacitors were tried first and move the mean only
+       about 0.005 % of g per fF.
+     - dc_gain_mismatch (10 samples), dc_gain at every corner. The design failure notes record both attempts.
