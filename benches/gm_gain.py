@@ -190,7 +190,7 @@ def measure_at(bench, places, lines, vset1, vset2, name):
 
 def main():
     session = ngspice.Session()
-    text = session.netlist.read_text()
+    text = session.circuits()
     places, lines = expansion(text)
     if len(places) < 8:
         schematic = {name: open(f"circuits/{name}.sp").read() for name in ("biquad_lq", "biquad_hq")}

@@ -35,7 +35,7 @@ def broken_netlist(text):
 
 def loop_gain(bench, tuned, rail, name):
     session = bench.session
-    body = [broken_netlist(session.netlist.read_text()),
+    body = [broken_netlist(session.circuits()),
             f".param loop1={int(rail == 1)} loop2={int(rail == 2)}",
             testbench.netlist(tuned.vset1, tuned.vset2, cell="probiq_loop"), bench.start(tuned.vset1, tuned.vset2)]
     control = ["ac dec 40 1k 10g", f"let loop = -v(xdut.vdd{rail}) / v(xdut.sense{rail}_loop)", f"wrdata {name}.txt real(loop) imag(loop)"]

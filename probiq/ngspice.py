@@ -16,24 +16,35 @@ class SimulationError(RuntimeError):
     pass
 
 
-class Session:
-    """One work folder, the corner's header and the cells' netlist, and a count of the runs made."""
+# The levels above the listed cells. A listed parent would hide a drawn child's layout, so the sign-off
+# configuration lists leaf blocks only and every deck includes these after the cells' netlist.
+ABOVE = ("circuits/probiq.sp",)
 
-    def __init__(self, folder=None, header=None, netlist=None):
+
+class Session:
+    """One work folder, the corner's header, the cells' netlist and the levels above, and a count of the runs made."""
+
+    def __init__(self, folder=None, header=None, netlist=None, above=ABOVE):
         self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ".")
         self.header = Path(header or _required("SIGNOFF_HEADER"))
         self.netlist = Path(netlist or _required("SIGNOFF_NETLIST"))
-        for path in (self.header, self.netlist):
+        self.above = [Path(path).resolve() for path in above]
+        for path in (self.header, self.netlist, *self.above):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
         self.runs = 0
+
+    def circuits(self):
+        """Text of the cells' netlist and the levels above, as the decks see them."""
+        return "\n".join(path.read_text() for path in (self.netlist, *self.above))
 
     def run(self, name, body, control):
         """Simulate one deck and return its log. Any ngspice error raises SimulationError."""
         self.runs += 1
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(f"* {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n"
+        includes = "".join(f".include {path}\n" for path in (self.netlist, *self.above))
+        deck.write_text(f"* {name}\n.include {self.header}\n{includes}{body}\n"
                         f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n{control}\n.endc\n.end\n")
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         text = done.stdout + done.stderr
