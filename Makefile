@@ -8,7 +8,10 @@ export PDK := ihp-sg13g2
 
 BENCHES := edge ripple hd3 gm_gain wake noise power disabled function stability startup
 
-.PHONY: setup test pytest signoff typical clean
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT := build/layout/biquad_hq.gds
+
+.PHONY: setup test pytest signoff typical clean layout picture
 
 setup: $(VENV)/.done
 
@@ -23,11 +26,23 @@ pytest: setup
 signoff: setup
 	signoff run signoff/probiq.toml
 
+signoff-hq: setup layout
+	signoff run signoff/biquad_hq.toml
+
 test: pytest signoff
 
 # every bench once at the typical corner, printing its rows; a missed row fails the target after all have run
 typical: setup
 	@status=0; for bench in $(BENCHES); do echo "== $$bench"; signoff sim signoff/probiq.toml $$bench --corner typical --samples 0 || status=1; done; exit $$status
+
+# biquad_hq from the kit's PCells, sized from circuits/gm_cell.sp and circuits/biquad_hq.sp
+# it takes a second, so it is always redone
+layout:
+	$(KLAYOUT_PYTHON) layout/biquad_hq.py $(LAYOUT)
+
+# the committed picture of the layout
+picture: layout
+	QT_QPA_PLATFORM=offscreen klayout -zz -r layout/snapshot.py -rd gds=$(LAYOUT) -rd png=doc/biquad_hq_layout.png
 
 clean:
 	rm -rf build

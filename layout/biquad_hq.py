@@ -45,7 +45,7 @@ BAR = (0.45, 0.75)      # gate poly bar beyond the active
 GATE_Y = 0.6
 DRAIN_Y = -0.25
 WIRE = 0.3
-TRACK_PITCH = 2.0
+TRACK_PITCH = 1.5
 TRACK_WIDTH = 0.4
 CHANNEL_MARGIN = 1.6
 
@@ -347,7 +347,7 @@ def top_plate(canvas, mim_left, mim_right, y):
 # capacitor array
 
 def capacitor_array(canvas, caps, x0, y0, rail):
-    """Unit caps in a common-centroid core inside a ring of dummies. Returns the column buses as (net, x, top y)."""
+    """Unit caps in a common-centroid core inside a ring of dummies. Returns the column buses as (net, x, lowest y, highest y)."""
     sides = {(microns(cap.params["w"]), microns(cap.params["l"])) for cap in caps}
     if len(sides) != 1:
         raise ValueError(f"the array needs one unit size, found {sorted(sides)}")
@@ -406,10 +406,11 @@ def capacitor_array(canvas, caps, x0, y0, rail):
             canvas.stack("Metal3", "Metal5", edge - 0.31, lower)
             canvas.horizontal("Metal3", lower, edge - 0.31, bus_x[bottom] + 0.2, BUS_WIDTH)
             canvas.stack("Metal3", "Metal4", bus_x[bottom], lower)
-            reach[top] = upper
-            reach[bottom] = max(reach.get(bottom, lower), lower)
+            for net, y in ((top, upper), (bottom, lower)):
+                low, high = reach.get(net, (y, y))
+                reach[net] = (min(low, y), max(high, y))
         for net, bus in bus_x.items():
-            buses.append((net, bus, reach[net]))
+            buses.append((net, bus, *reach[net]))
         x = edge + 1.2 + BUS_PITCH * len(columns[column]) + 0.4
         x = max(x, edge + 2.4)
     return buses, placed, x
@@ -446,69 +447,84 @@ def build(output):
 
     cells = [device for device in devices if device.model == "gm_cell"]
     caps = [device for device in devices if device.model == "cap_cmim"]
-    inputs, outputs, rail = ports[:2], ports[2:4], ports[-1]
+    outputs, rail = ports[2:4], ports[-1]
     tracks = where["tracks"]
     rails = dict(zip(cell_ports, cells[0].nodes))
     for device in cells:
         if any(rails[port] != net for port, net in zip(cell_ports, device.nodes) if port in where["straps"]):
             raise ValueError(f"{device.name} takes other rails than {cells[0].name}")
 
-    # transconductors stacked, those on the C2 node at the bottom next to the feed
+    # capacitor array at the bottom; the C2 column's buses run straight up to the cells on the C2 node
+    array_buses, placed, width = capacitor_array(Canvas(layout, array), caps, 0.0, 0.0, rail)
+    top.insert(pya.DCellInstArray(array.cell_index(), pya.DTrans(0, 0)))
+    array_top = max(high for *_, high in array_buses)
+    straight = {}
+    for net in outputs:
+        candidates = [x for name, x, *_ in array_buses if name == net]
+        if candidates:
+            straight[net] = min(candidates, key=lambda x: abs(x - width / 2))
+
+    # signal buses: the C2 nodes over their column, the others further right
     cells.sort(key=lambda device: -len(set(outputs) & set(device.nodes)))
-    pitch = where["high"] - where["low"] + 3.0
-    header = -3.0
-    base = header - where["low"]
     bus_nets = list(dict.fromkeys(net for device in cells for net in device.nodes[:4]))
-    bus_nets.sort(key=lambda net: net not in outputs)
-    bus_x = {net: where["left"] - 2.0 - number * 2.0 for number, net in enumerate(reversed(bus_nets))}
+    bus_x = dict(straight)
+    x = max(bus_x.values(), default=width / 2) + 2.0
+    for net in bus_nets:
+        if net not in bus_x:
+            bus_x[net] = x
+            x += 2.0
+    shift = x - where["left"]
+
+    # feed lines over the array, one per net
+    feed_nets = list(dict.fromkeys(name for name, *_ in array_buses))
+    feed_nets.sort(key=lambda net: (net == rail, net in outputs))
+    feed_y = {net: array_top + 3.0 + number * 2.0 for number, net in enumerate(feed_nets)}
+    strap_rail = shift + where["straps"][next(port for port, net in rails.items() if net == rail)]
     span = {}
+    for net, x_bus, low, high in array_buses:
+        canvas.vertical("Metal4", x_bus, low - 0.2, feed_y[net] + 0.2, BUS_WIDTH)
+        canvas.stack("Metal3", "Metal4", x_bus, feed_y[net])
+    for net, y in feed_y.items():
+        ends = [x_bus for name, x_bus, *_ in array_buses if name == net]
+        ends.append(strap_rail if net == rail else bus_x[net])
+        if max(ends) > min(ends):
+            canvas.horizontal("Metal3", y, min(ends) - 0.3, max(ends) + 0.3, TRACK_WIDTH)
+        if net == rail:
+            canvas.stack("Metal2", "Metal3", strap_rail, y)
+        else:
+            canvas.stack("Metal3", "Metal4", bus_x[net], y)
+            span.setdefault(net, []).append(y)
+
+    # transconductors stacked over the feed, those on the C2 node at the bottom
+    pitch = where["high"] - where["low"] + 3.0
+    base = max(feed_y.values()) + 3.0 - where["low"]
     for number, device in enumerate(cells):
         y = base + number * pitch
-        top.insert(pya.DCellInstArray(gm.cell_index(), pya.DTrans(0, snap(y))))
+        top.insert(pya.DCellInstArray(gm.cell_index(), pya.DTrans(snap(shift), snap(y))))
         mapping = dict(zip(cell_ports, device.nodes))
         for port, track in tracks.items():
             net = mapping[port]
-            canvas.horizontal("Metal3", y + track, bus_x[net] - 0.3, where["left"] + 0.5, TRACK_WIDTH)
+            canvas.horizontal("Metal3", y + track, bus_x[net] - 0.3, shift + where["left"] + 0.5, TRACK_WIDTH)
             canvas.stack("Metal3", "Metal4", bus_x[net], y + track)
             span.setdefault(net, []).append(y + track)
     stack_top = base + (len(cells) - 1) * pitch + where["high"]
 
-    # capacitor array left of the signal buses, its column buses fed from below
-    array_buses, placed, width = capacitor_array(Canvas(layout, array), caps, 0.0, 0.0, rail)
-    array_x = min(bus_x.values()) - 4.0 - width
-    top.insert(pya.DCellInstArray(array.cell_index(), pya.DTrans(snap(array_x), snap(header))))
-    feed_nets = list(dict.fromkeys(net for net, _, _ in array_buses))
-    feed_nets.sort(key=lambda net: (net == rail, net not in outputs))
-    feed_y = {net: header - 2.0 - number * 2.0 for number, net in enumerate(feed_nets)}
-    for net, x, reach in array_buses:
-        canvas.vertical("Metal4", array_x + x, feed_y[net] - 0.2, header + reach + 0.2, BUS_WIDTH)
-        canvas.stack("Metal3", "Metal4", array_x + x, feed_y[net])
-    for net, y in feed_y.items():
-        start = min(array_x + x for name, x, _ in array_buses if name == net)
-        end = where["straps"][rail] if net == rail else bus_x[net]
-        canvas.horizontal("Metal3", y, start - 0.3, end + 0.3, TRACK_WIDTH)
-        if net == rail:
-            canvas.stack("Metal2", "Metal3", end, y)
-        else:
-            canvas.stack("Metal3", "Metal4", end, y)
-            span[net].append(y)
-
     # signal buses, each as long as its connections
-    for net, x in bus_x.items():
-        canvas.vertical("Metal4", x, min(span[net]) - 0.3, max(span[net]) + 0.3, 0.6)
+    for net, x_bus in bus_x.items():
+        canvas.vertical("Metal4", x_bus, min(span[net]) - 0.3, max(span[net]) + 0.3, BUS_WIDTH if net in straight else 0.6)
         if net in ports:
-            canvas.label("Metal4", net, x, (min(span[net]) + max(span[net])) / 2)
+            canvas.label("Metal4", net, x_bus, max(span[net]))
 
     # rail straps through the stack
-    for port, x in where["straps"].items():
+    for port, x_strap in where["straps"].items():
         net = rails[port]
-        low = feed_y[rail] - 1.0 if net == rail else base + where["low"]
-        canvas.vertical("Metal2", x, low, stack_top, RAIL_STRAP)
-        canvas.label("Metal2", net, x, stack_top - 1.0)
+        low = feed_y[rail] - 1.5 if net == rail else base + where["low"]
+        canvas.vertical("Metal2", shift + x_strap, low, stack_top, RAIL_STRAP)
+        canvas.label("Metal2", net, shift + x_strap, stack_top - 1.0)
 
     # thick oxide over every MOS
-    canvas.box("ThickGateOx", where["rows"][0] - 1.0, base + where["low"] - 1.0,
-               where["rows"][1] + 1.0, stack_top + 1.0)
+    canvas.box("ThickGateOx", shift + where["rows"][0] - 1.0, base + where["low"] - 1.0,
+               shift + where["rows"][1] + 1.0, stack_top + 1.0)
 
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))

@@ -290,6 +290,38 @@ def edge_hz(frequency, gain_db):
     return math.exp(logf)
 
 
+def peak(frequency, gain_db):
+    """Frequency and gain of a response's maximum, by a parabola in log f through the highest sample and its
+    neighbours. A maximum on either end of the sweep is no peak and raises MeasureError."""
+    frequency, gain_db = _frequencies(frequency, gain_db, "frequency response")
+    k = int(np.argmax(gain_db))
+    if k == 0 or k == len(gain_db) - 1:
+        raise MeasureError(f"the largest gain lies on the end of the sweep at {frequency[k]:.4g} Hz, so there is no peak inside it")
+    x = np.log(frequency[k - 1:k + 2])
+    y = gain_db[k - 1:k + 2]
+    slope_left, slope_right = (y[1] - y[0]) / (x[1] - x[0]), (y[2] - y[1]) / (x[2] - x[1])
+    curvature = (slope_right - slope_left) / (x[2] - x[0])
+    if curvature >= 0:
+        return float(frequency[k]), float(gain_db[k])
+    top = (x[0] + x[1]) / 2 - slope_left / (2 * curvature)
+    return float(math.exp(top)), float(y[1] + slope_left * (top - x[1]) + curvature * (top - x[0]) * (top - x[1]))
+
+
+def peaking_db(frequency, gain_db, reference):
+    """Gain of the peak above the gain at a reference frequency in the sweep (interpolated in log f)."""
+    frequency, gain_db = _frequencies(frequency, gain_db, "frequency response")
+    if not frequency[0] <= reference <= frequency[-1]:
+        raise MeasureError(f"reference {reference:.4g} Hz is outside the sweep ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
+    return peak(frequency, gain_db)[1] - float(_log_interp(frequency, gain_db, reference))
+
+
+def lowpass_peaking_db(quality):
+    """Peaking of an ideal second-order lowpass of quality factor Q above its DC gain."""
+    if not quality > math.sqrt(0.5):
+        raise MeasureError(f"a lowpass of Q = {quality} has no peak")
+    return -10 * math.log10(1 / quality ** 2 - 1 / (4 * quality ** 4))
+
+
 def _band(frequency, low, high, what):
     if not low < high:
         raise MeasureError(f"{what}: band {low:.4g} to {high:.4g} Hz is empty")
