@@ -51,7 +51,10 @@ CHANNEL_MARGIN = 1.6
 
 # MIM
 PLATE_MARGIN = 0.6      # Metal5 around MIM in the kit's cmim
+ISLAND = 0.62          # Metal5 landing of a TopVia1
 ISLAND_SPACE = 0.3
+CAP_GAP = 2.5
+TOP_WIDTH = 1.64       # narrowest TopMetal1
 CAP_ROW_GAP = 1.0
 BUS_PITCH = 1.4
 BUS_WIDTH = 0.4
@@ -174,26 +177,23 @@ def interleave(first, second):
 class Row:
     """Units facing one channel: NMOS below it (side +1) or PMOS above it (side -1)."""
 
-    def __init__(self, canvas, edge, side, tracks, riser, reach):
-        self.canvas, self.edge, self.side, self.tracks, self.riser, self.reach = canvas, edge, side, tracks, riser, reach
-        self.spans = []
+    def __init__(self, canvas, edge, side, depth, tracks, riser, reach):
+        self.canvas, self.edge, self.side, self.depth = canvas, edge, side, depth
+        self.tracks, self.riser, self.reach = tracks, riser, reach
 
     def y(self, local):
         return self.edge + self.side * local
 
     def group(self, x, first, second):
         """An interdigitated pair with a dummy at each end; returns the x after it."""
-        units = [None, *interleave(first, second), None]
-        start = x
-        for mos in units:
+        for mos in [None, *interleave(first, second), None]:
             x = self.unit(x, mos or first, dummy=mos is None) + UNIT_GAP
-        self.spans.append((start, x - UNIT_GAP))
         return x
 
     def unit(self, x, mos, dummy):
         height = mos.finger_width
         self.canvas.pcell(mos.kind, mos.params(), x, self.edge - height if self.side > 0 else self.edge)
-        rail_top = -(self.rail_depth_final + TAP_GAP)
+        rail_top = -(self.depth + TAP_GAP)
         for stripe in range(mos.fingers + 1):
             centre = x + 0.15 + stripe * mos.pitch
             if dummy or stripe % 2 == 0:
@@ -206,11 +206,10 @@ class Row:
             left = x + 0.34 + finger * mos.pitch
             self.canvas.box("GatPoly", left, self.y(0), left + mos.length, self.y(BAR[1]))
         self.canvas.box("GatPoly", x, self.y(BAR[0]), x + 0.34 + (mos.fingers - 1) * mos.pitch + mos.length, self.y(BAR[1]))
+        self.canvas.stack("GatPoly", "Metal1", x + 0.15, self.y(GATE_Y))
         if dummy:
-            self.canvas.stack("GatPoly", "Metal1", x + 0.15, self.y(GATE_Y))
             self.canvas.box("Metal1", x + 0.07, self.y(0), x + 0.23, self.y(GATE_Y))
         else:
-            self.canvas.stack("GatPoly", "Metal1", x + 0.15, self.y(GATE_Y))
             self.riser_to(x + 0.15, GATE_Y, mos.gate, "Metal1")
         return x + mos.width
 
@@ -224,7 +223,7 @@ class Row:
 
     def tap(self, kind, x0, x1):
         """Tap strip and rail beyond the deepest unit; returns the rail's centre y."""
-        bottom = -(self.rail_depth_final + TAP_GAP + TAP_HEIGHT)
+        bottom = -(self.depth + TAP_GAP + TAP_HEIGHT)
         y0 = self.y(bottom) if self.side > 0 else self.y(bottom + TAP_HEIGHT)
         self.canvas.pcell(kind, {"w": f"{snap(x1 - x0):.3f}u", "l": f"{TAP_HEIGHT:.3f}u"}, x0, y0)
         self.canvas.box("Metal1", x0, y0 + 0.03, x1, y0 + TAP_HEIGHT - 0.03)
@@ -251,8 +250,8 @@ def gm_cell_layout(layout, devices):
 
     # NMOS, all on one substrate rail
     reach = {}
-    nrow = Row(canvas, 0.0, +1, tracks, "Metal2", reach)
-    nrow.rail_depth_final = max(device("N", number).finger_width for pair in pairs for number in pair)
+    depth = max(device("N", number).finger_width for pair in pairs for number in pair)
+    nrow = Row(canvas, 0.0, +1, depth, tracks, "Metal2", reach)
     x = 0.0
     for first, second in pairs:
         x = nrow.group(x, device("N", first), device("N", second)) + GROUP_GAP - UNIT_GAP
@@ -261,8 +260,8 @@ def gm_cell_layout(layout, devices):
     n_rail = nrow.tap("ptap1", -0.5, n_end + 0.5)
 
     # PMOS, one well for each rail
-    prow = Row(canvas, pmos_edge, -1, tracks, "Metal4", reach)
-    prow.rail_depth_final = max(device("P", number).finger_width for pair in pairs for number in pair)
+    depth = max(device("P", number).finger_width for pair in pairs for number in pair)
+    prow = Row(canvas, pmos_edge, -1, depth, tracks, "Metal4", reach)
     wells = {}
     for first, second in pairs:
         wells.setdefault(device("P", first).source, []).append((first, second))
@@ -302,7 +301,7 @@ def gm_cell_layout(layout, devices):
         strap_via(canvas, strap_x[rail], centre)
 
     # feedthrough capacitors left of the straps, where the tracks leave for the buses
-    x = min(strap_x.values()) - RAIL_STRAP / 2 - 1.5 - sum(microns(cap.params["w"]) + 5.22 for cap in caps)
+    x = min(strap_x.values()) - RAIL_STRAP / 2 - 1.5 - sum(feedthrough_pitch(cap) for cap in caps)
     track_start = x - 0.5
     for cap in caps:
         reach_cap = feedthrough(canvas, cap, x, tracks)
@@ -322,6 +321,10 @@ def strap_via(canvas, x, y):
             canvas.square("Via1", x + dx, y + dy, 0.19)
 
 
+def feedthrough_pitch(cap):
+    return microns(cap.params["w"]) + 2 * PLATE_MARGIN + ISLAND_SPACE + ISLAND + CAP_GAP
+
+
 def feedthrough(canvas, cap, x, tracks):
     """One feedthrough cmim over the channel, plates dropped to their tracks; returns the x after it."""
     top, bottom = cap.nodes
@@ -331,23 +334,24 @@ def feedthrough(canvas, cap, x, tracks):
     y = middle - length / 2
     mim_x = x + PLATE_MARGIN
     canvas.pcell("cmim", {"w": f"{side:.3f}u", "l": f"{length:.3f}u"}, mim_x, y)
-    canvas.stack("Metal3", "Metal5", x + PLATE_MARGIN - 0.31, tracks[bottom])
+    canvas.stack("Metal3", "Metal5", x + PLATE_MARGIN - ISLAND / 2, tracks[bottom])
     island = top_plate(canvas, mim_x, mim_x + side, tracks[top])
     canvas.stack("Metal3", "TopMetal1", island, tracks[top])
-    return {bottom: x + PLATE_MARGIN - 0.31, top: island, "next": island + 0.31 + 2.5}
+    return {bottom: x + PLATE_MARGIN - ISLAND / 2, top: island, "next": x + feedthrough_pitch(cap)}
 
 
 def top_plate(canvas, mim_left, mim_right, y):
     """A TopMetal1 strap from the middle of a MIM out past its bottom plate; returns the x of its landing."""
-    island = mim_right + PLATE_MARGIN + ISLAND_SPACE + 0.31
-    canvas.horizontal("TopMetal1", y, (mim_left + mim_right) / 2, island + 0.82, 1.64)
+    island = mim_right + PLATE_MARGIN + ISLAND_SPACE + ISLAND / 2
+    canvas.horizontal("TopMetal1", y, (mim_left + mim_right) / 2, island + TOP_WIDTH / 2, TOP_WIDTH)
     return island
 
 
 # capacitor array
 
-def capacitor_array(canvas, caps, x0, y0, rail):
-    """Unit caps in a common-centroid core inside a ring of dummies. Returns the column buses as (net, x, lowest y, highest y)."""
+def capacitor_array(canvas, caps, x0, y0, rail, apart=()):
+    """Unit caps in a common-centroid core inside a ring of dummies, the nets in apart on the outer buses of their
+    channel. Returns the column buses as (net, x, lowest y, highest y)."""
     sides = {(microns(cap.params["w"]), microns(cap.params["l"])) for cap in caps}
     if len(sides) != 1:
         raise ValueError(f"the array needs one unit size, found {sorted(sides)}")
@@ -383,7 +387,9 @@ def capacitor_array(canvas, caps, x0, y0, rail):
             for net in (cap.nodes if cap else [rail]):
                 if net not in used:
                     used.append(net)
-        columns[column] = used
+        ends = [net for net in apart if net in used]
+        middle = sorted((net for net in used if net not in ends), key=lambda net: net != rail)
+        columns[column] = ends[:1] + middle + ends[1:]
 
     plate_w, plate_h = width + 2 * PLATE_MARGIN, height + 2 * PLATE_MARGIN
     x = x0
@@ -403,8 +409,8 @@ def capacitor_array(canvas, caps, x0, y0, rail):
             canvas.stack("Metal3", "TopMetal1", island, upper)
             canvas.horizontal("Metal3", upper, island, bus_x[top] + 0.2, BUS_WIDTH)
             canvas.stack("Metal3", "Metal4", bus_x[top], upper)
-            canvas.stack("Metal3", "Metal5", edge - 0.31, lower)
-            canvas.horizontal("Metal3", lower, edge - 0.31, bus_x[bottom] + 0.2, BUS_WIDTH)
+            canvas.stack("Metal3", "Metal5", edge - ISLAND / 2, lower)
+            canvas.horizontal("Metal3", lower, edge - ISLAND / 2, bus_x[bottom] + 0.2, BUS_WIDTH)
             canvas.stack("Metal3", "Metal4", bus_x[bottom], lower)
             for net, y in ((top, upper), (bottom, lower)):
                 low, high = reach.get(net, (y, y))
@@ -455,7 +461,7 @@ def build(output):
             raise ValueError(f"{device.name} takes other rails than {cells[0].name}")
 
     # capacitor array at the bottom; the C2 column's buses run straight up to the cells on the C2 node
-    array_buses, placed, width = capacitor_array(Canvas(layout, array), caps, 0.0, 0.0, rail)
+    array_buses, placed, width = capacitor_array(Canvas(layout, array), caps, 0.0, 0.0, rail, outputs)
     top.insert(pya.DCellInstArray(array.cell_index(), pya.DTrans(0, 0)))
     array_top = max(high for *_, high in array_buses)
     straight = {}

@@ -6,8 +6,8 @@ import pytest
 from scipy import signal
 
 from probiq.measure import (MeasureError, band_noise_rms, dc_gain_db, edge_hz, harmonic_dbc,
-                            loop_margins, mean_over, read_table, ripple_db, settling_time, tone,
-                            tone_gain_db, worst)
+                            loop_margins, lowpass_peaking_db, mean_over, peak, peaking_db, read_table,
+                            ripple_db, settling_time, tone, tone_gain_db, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -300,6 +300,65 @@ def test_edge_never_falls():
     frequency = log_sweep(1e6, 1e8)
     with pytest.raises(MeasureError, match="never falls"):
         edge_hz(frequency, butterworth_db(frequency, 150e6, 4))
+
+
+def lowpass_db(frequency, centre, quality, dc_db=0.0):
+    s = 1j * frequency / centre
+    return dc_db + 20 * np.log10(np.abs(1 / (s * s + s / quality + 1)))
+
+
+def test_lowpass_peaking_known_values():
+    # Q = 1 peaks 1.249 dB over DC (2/sqrt(3)); Q = 2.18 peaks 7.004 dB.
+    assert lowpass_peaking_db(1.0) == pytest.approx(20 * math.log10(2 / math.sqrt(3)), abs=1e-9)
+    assert lowpass_peaking_db(2.18) == pytest.approx(7.0038, abs=1e-3)
+    with pytest.raises(MeasureError):
+        lowpass_peaking_db(0.7)
+
+
+@pytest.mark.parametrize("quality", [1.0, 2.18, 5.0])
+def test_peak_of_a_lowpass(quality):
+    frequency = log_sweep(1e6, 1e9, 200)
+    where, gain = peak(frequency, lowpass_db(frequency, 142.6e6, quality, dc_db=-0.5))
+    assert where == pytest.approx(142.6e6 * math.sqrt(1 - 1 / (2 * quality ** 2)), rel=5e-4)
+    assert gain == pytest.approx(lowpass_peaking_db(quality) - 0.5, abs=5e-3)
+    assert peaking_db(frequency, lowpass_db(frequency, 142.6e6, quality, dc_db=-0.5), 1e6) == pytest.approx(
+        lowpass_peaking_db(quality), abs=5e-3)
+
+
+def test_peak_takes_the_highest_of_two():
+    # two resonances of unequal height, in both orders
+    frequency = log_sweep(1e6, 1e9, 200)
+    low, high = lowpass_db(frequency, 20e6, 2.0), lowpass_db(frequency, 200e6, 4.0)
+    assert peak(frequency, np.maximum(low, high))[0] == pytest.approx(200e6 * math.sqrt(1 - 1 / 32), rel=1e-3)
+    low, high = lowpass_db(frequency, 20e6, 4.0), lowpass_db(frequency, 200e6, 2.0)
+    assert peak(frequency, np.maximum(low, high))[0] == pytest.approx(20e6 * math.sqrt(1 - 1 / 32), rel=1e-3)
+
+
+def test_peaking_follows_the_reference():
+    # the gain of a shelf above its reference point, not above the first sample
+    frequency = log_sweep(1e6, 1e9, 200)
+    gain = lowpass_db(frequency, 142.6e6, 2.18) - 3 * (frequency < 2e6)
+    at_10mhz = lowpass_db(np.array([1e7]), 142.6e6, 2.18)[0]
+    assert peaking_db(frequency, gain, 1e7) == pytest.approx(lowpass_peaking_db(2.18) - at_10mhz, abs=5e-3)
+    assert peaking_db(frequency, gain, 1e6) == pytest.approx(lowpass_peaking_db(2.18) + 3, abs=5e-3)
+
+
+def test_peak_refuses():
+    frequency = log_sweep(1e6, 1e9, 200)
+    rising = lowpass_db(frequency, 5e9, 2.18)
+    falling = lowpass_db(frequency, 1e5, 0.5)
+    for gain in (rising, falling):
+        with pytest.raises(MeasureError):
+            peak(frequency, gain)
+    good = lowpass_db(frequency, 142.6e6, 2.18)
+    with pytest.raises(MeasureError):
+        peak(frequency[:-1], good)
+    with pytest.raises(MeasureError):
+        peak(frequency, np.where(frequency > 1e8, np.nan, good))
+    with pytest.raises(MeasureError):
+        peak(frequency[::-1], good)
+    with pytest.raises(MeasureError):
+        peaking_db(frequency, good, 1e5)
 
 
 def test_ripple_chebyshev():
