@@ -8,10 +8,11 @@ export PDK := ihp-sg13g2
 
 BENCHES := edge ripple hd3 gm_gain wake noise power disabled function stability startup
 
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+# a Python that has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUT := build/layout/biquad_hq.gds
 
-.PHONY: setup test pytest signoff typical clean layout picture
+.PHONY: setup test pytest signoff signoff-hq typical clean layout picture
 
 setup: $(VENV)/.done
 
@@ -23,13 +24,13 @@ $(VENV)/.done: pyproject.toml
 pytest: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
-signoff: setup
+signoff: setup layout
 	signoff run signoff/probiq.toml
 
 signoff-hq: setup layout
 	signoff run signoff/biquad_hq.toml
 
-test: pytest signoff
+test: pytest signoff signoff-hq
 
 # every bench once at the typical corner, printing its rows; a missed row fails the target after all have run
 typical: setup

@@ -4,10 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from probiq import measure, ngspice, testbench, tuning
+from probiq import filter, measure, ngspice, testbench, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
-SUPPORT = ["rail_pair", "rail_regulator", "error_amp", "bias_gen", "vcm_ref"]
+# gm_cell for the schematic of biquad_hq; the extracted one is flat
+SUPPORT = ["gm_cell", "rail_pair", "rail_regulator", "error_amp", "bias_gen", "vcm_ref"]
 
 VSET1 = 1.9             # near a 150 MHz edge at typical
 QUALITY = 2.18
@@ -27,7 +28,7 @@ def netlist(vset1, vset2, signal):
     """biquad_hq with its rails, bias and common-mode reference, driven from the 100 ohm source into the sampler."""
     lines = [*(f".include {ROOT / 'circuits' / name}.sp" for name in SUPPORT),
              "VDDA vdda 0 {vdd}",
-             f"VEN en_drive 0 DC {{vdd}}", f"REN en_drive en {testbench.EN_OHMS:g}",
+             "VEN en_drive 0 DC {vdd}", f"REN en_drive en {testbench.EN_OHMS:g}",
              f"VSET1 vset1_dac 0 DC {vset1:.6g}", f"RSET1 vset1_dac vset1 {testbench.SET_OHMS:g}",
              f"VSET2 vset2_dac 0 DC {vset2:.6g}", f"RSET2 vset2_dac vset2 {testbench.SET_OHMS:g}",
              "XBIAS vdda 0 en nbias start bias_gen",
@@ -74,25 +75,14 @@ class Block:
             return seen[vset2][1]
 
         first, second = (vset1 - offset for offset in TRIM_STARTS)
-        vset2, _ = tuning.secant_search(peaking, target, testbench_low(vset1), vset1, first, second,
-                                        TRIM_TOLERANCE, TRIM_STEPS)
+        low = max(filter.VSET2_LOW, vset1 - filter.TRIM_SPAN)
+        vset2, _ = tuning.secant_search(peaking, target, low, vset1, first, second, TRIM_TOLERANCE, TRIM_STEPS)
         return vset2, seen[vset2]
-
-
-def testbench_low(vset1):
-    return max(1.25, vset1 - 0.4)
-
-
-def schematic_netlist(folder):
-    """The schematic of biquad_hq and gm_cell, as circuits/ holds them, in one file."""
-    path = Path(folder) / "biquad_hq_schematic.sp"
-    path.write_text("\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in ("biquad_hq", "gm_cell")))
-    return path
 
 
 def main():
     given = ngspice.Session()
-    reference = ngspice.Session(netlist=schematic_netlist(given.folder))
+    reference = ngspice.Session(netlist=ROOT / "circuits/biquad_hq.sp")
     target = measure.lowpass_peaking_db(QUALITY)
 
     vset2, (schematic_hz, schematic_db) = Block(reference, "schematic").trim(VSET1, target)

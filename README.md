@@ -61,7 +61,9 @@ holds at every corner of the specification unless it names fewer. "Worst" is the
 
 The planted fault (the Vdd1 compensation capacitor at a tenth of its value) is caught by the vdd1_phase_margin
 row in the same run. Not built yet, and listed in `signoff/pending`: the error and noise model with its row and
-its planted fault, the layout of biquad_hq with its extraction, its own configuration and its planted fault, the runs at the crossings of the corner ranges outside CI, and the record of what changed from the 5 V double-poly original.
+its planted fault, the use of biquad_hq's extraction in these rows, the runs at the crossings of the corner ranges outside CI, and the record of what changed from the 5 V double-poly original.
+biquad_hq is drawn, and its own sign-off run (`signoff run signoff/biquad_hq.toml`: DRC, LVS, extraction, the
+hq_hd3 row and the layout fault) passes; doc/layout.md gives its figures.
 
 ### Bench CPU time
 
@@ -105,7 +107,9 @@ not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 ```
 make typical    # every bench once at the typical corner, printing its rows
-make test       # the unit tests, then the whole sign-off run (signoff run signoff/probiq.toml)
+make test       # the unit tests, then the sign-off runs of signoff/probiq.toml and signoff/biquad_hq.toml
+make layout     # build/layout/biquad_hq.gds from the kit's PCells
+make picture    # doc/biquad_hq_layout.png from that GDS
 ```
 
 `make` sets up a virtual environment in build/venv with numpy, scipy, matplotlib and pytest on the first call.
@@ -122,4 +126,5 @@ designing with `signoff sim signoff/probiq.toml BENCH --corner typical` (with bu
 | probiq/ | testbench, trim and tuning search, ngspice runner and the measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurements and searches, their inputs, and the planted faults |
-| doc/ | the plan review table and the design failures |
+| layout/ | the KLayout script that draws biquad_hq, and the one that pictures it |
+| doc/ | the plan review table, the design failures and the layout of biquad_hq |
