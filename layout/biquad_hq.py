@@ -17,7 +17,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 Device = namedtuple("Device", "name nodes model params")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
@@ -51,10 +51,10 @@ CHANNEL_MARGIN = 1.6
 
 # MIM
 PLATE_MARGIN = 0.6      # Metal5 around MIM in the kit's cmim
-ISLAND = 0.62          # Metal5 landing of a TopVia1
+ISLAND = 0.62           # Metal5 landing of a TopVia1
 ISLAND_SPACE = 0.3
 CAP_GAP = 2.5
-TOP_WIDTH = 1.64       # narrowest TopMetal1
+TOP_WIDTH = 1.64        # narrowest TopMetal1
 CAP_ROW_GAP = 1.0
 BUS_PITCH = 1.4
 BUS_WIDTH = 0.4

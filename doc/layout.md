@@ -72,11 +72,11 @@ fault caught by LVS). The block is extracted and the reference is the schematic 
 
 | corner | vset2 (V) | HD3 (dBc) | peak, schematic (MHz) | peak, extracted (MHz) | shift (%) | peaking shift (dB) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| typical | 1.8623 | -70.0 | 134.76 | 135.95 | 0.88 | 0.082 | 75.1 |
-| slow_cold | 1.8777 | -61.8 | 100.43 | 100.95 | 0.52 | 0.060 | 78.6 |
-| slow_hot | 1.8656 | -66.6 | 94.69 | 95.19 | 0.53 | 0.065 | 70.3 |
-| fast_cold | 1.8552 | -76.6 | 193.57 | 196.11 | 1.31 | 0.106 | 82.8 |
-| fast_hot | 1.8359 | -78.9 | 161.48 | 163.51 | 1.26 | 0.105 | 68.9 |
+| typical | 1.8623 | -70.0 | 134.76 | 135.95 | 0.88 | 0.082 | 75.3 |
+| slow_cold | 1.8777 | -61.8 | 100.43 | 100.95 | 0.52 | 0.060 | 81.4 |
+| slow_hot | 1.8656 | -66.6 | 94.69 | 95.19 | 0.53 | 0.065 | 71.1 |
+| fast_cold | 1.8552 | -76.6 | 193.57 | 196.11 | 1.31 | 0.106 | 83.8 |
+| fast_hot | 1.8359 | -78.9 | 161.48 | 163.51 | 1.26 | 0.105 | 67.4 |
 
 The limits are -40 dBc for HD3, 2 % for the peak shift and 0.15 dB for the peaking shift. The CPU time is the
 bench's own figure (its ngspice runs included), under the plan's 150 s for a transient bench.
