@@ -65,6 +65,17 @@ layout = "build/layout/biquad_hq.gds"
 parasitics = "c"
 ```
 
+That entry alone changes nothing, because a bench that lists only probiq gets probiq's whole schematic. Each
+bench must list biquad_hq ahead of probiq (`cell = ["biquad_hq", "probiq"]`), so that the extracted subcircuit
+comes first in the bench's netlist and ngspice keeps it. This was tried on the ripple bench in a scratch copy of
+the configuration (`signoff sim ... ripple`, not committed): at typical the ripple went from 0.132 dB on the
+schematic to 0.158 dB, and at fast_cold from 0.156 to 0.150 dB. The bench's CPU time rose from 10.5 to 64.1 s and
+from 29.9 to 85.7 s. Magic writes one transistor per finger (400 of them, 96 in the dummies, against 48
+instances in the schematic), and that is where the time goes. A copy of the extraction with the fingers merged
+ran the hq_block transient in 16 s instead of 69 s, but it moved the peak by -0.37 % and the peaking by
+-0.06 dB at typical, most likely because the transistor model takes the junction perimeter per finger. It is
+not used until that is understood.
+
 ## Results
 
 From `signoff run signoff/biquad_hq.toml -j 2` of 2026-12-23 (SIGNOFF PASS: DRC clean, LVS match, the planted
