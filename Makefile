@@ -9,7 +9,11 @@ export PDK := ihp-sg13g2
 BENCHES := edge ripple hd3 gm_gain wake noise power disabled function stability startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff typical crossings clean
+# a Python that has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUT := build/layout/biquad_hq.gds
+
+.PHONY: setup test pytest signoff typical crossings clean layout picture
 
 setup: $(VENV)/.done
 
@@ -22,20 +26,20 @@ pytest: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 # every configuration in signoff/, whole; a failed one fails the target after all have run
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
 # every bench once at the typical corner, printing its rows; a missed row fails the target after all have run
-typical: setup
+typical: setup layout
 	@status=0; for bench in $(BENCHES); do echo "== $$bench"; signoff sim signoff/probiq.toml $$bench --corner typical --samples 0 || status=1; done; exit $$status
 
 # each block's shortest bench once at every crossing of the corner ranges, two runs at a time, then the record
 # in doc/crossings.md; a missed or failed line fails the target after the record is written
 CROSSINGS := crossings/probiq.toml
 
-crossings: setup
+crossings: setup layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	date -u '+%Y-%m-%d %H:%M UTC' > build/crossings/started
 	$(MAKE) --no-print-directory -j2 $$($(PYTHON) -m probiq.crossings runs $(CROSSINGS) build/crossings)
@@ -46,6 +50,15 @@ crossings: setup
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	-signoff sim $(CROSSINGS) $(notdir $*) --corner $(notdir $(@D)) --samples 0 --out build/crossings/$* > $@ 2>&1
+
+# biquad_hq from the kit's PCells, sized from circuits/gm_cell.sp and circuits/biquad_hq.sp
+# it takes a second, so it is always redone
+layout:
+	$(KLAYOUT_PYTHON) layout/biquad_hq.py $(LAYOUT)
+
+# the committed picture of the layout
+picture: layout
+	QT_QPA_PLATFORM=offscreen klayout -zz -r layout/snapshot.py -rd gds=$(LAYOUT) -rd png=doc/biquad_hq_layout.png
 
 clean:
 	rm -rf build
