@@ -12,8 +12,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a Python that has the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUT := build/layout/biquad_hq.gds
+MERGED := build/extracted/biquad_hq_merged.spice
 
-.PHONY: setup test pytest signoff typical crossings clean layout picture
+.PHONY: setup test pytest signoff typical crossings clean layout extraction picture
 
 setup: $(VENV)/.done
 
@@ -26,20 +27,20 @@ pytest: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 # every configuration in signoff/, whole; a failed one fails the target after all have run
-signoff: setup layout
+signoff: setup extraction
 	@status=0; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
 # every bench once at the typical corner, printing its rows; a missed row fails the target after all have run
-typical: setup layout
+typical: setup extraction
 	@status=0; for bench in $(BENCHES); do echo "== $$bench"; signoff sim signoff/probiq.toml $$bench --corner typical --samples 0 || status=1; done; exit $$status
 
 # each block's shortest bench once at every crossing of the corner ranges, two runs at a time, then the record
 # in doc/crossings.md; a missed or failed line fails the target after the record is written
 CROSSINGS := crossings/probiq.toml
 
-crossings: setup layout
+crossings: setup extraction
 	rm -rf build/crossings && mkdir -p build/crossings
 	date -u '+%Y-%m-%d %H:%M UTC' > build/crossings/started
 	$(MAKE) --no-print-directory -j2 $$($(PYTHON) -m probiq.crossings runs $(CROSSINGS) build/crossings)
@@ -55,6 +56,12 @@ build/crossings/%.log:
 # it takes a second, so it is always redone
 layout:
 	$(KLAYOUT_PYTHON) layout/biquad_hq.py $(LAYOUT)
+
+# Magic's extraction, with the fingers that it writes one by one merged into multi-finger devices; both sign-off
+# configurations simulate the merged netlist
+extraction: setup layout
+	signoff extract -D merged= signoff/biquad_hq.toml biquad_hq --to build/extracted/magic
+	$(PYTHON) -m probiq.extraction build/extracted/magic/biquad_hq.spice $(MERGED)
 
 # the committed picture of the layout
 picture: layout

@@ -81,8 +81,8 @@ class Block:
 
 
 def main():
-    given = ngspice.Session()
-    reference = ngspice.Session(netlist=ROOT / "circuits/biquad_hq.sp")
+    given = ngspice.Session(above=())
+    reference = ngspice.Session(netlist=ROOT / "circuits/biquad_hq.sp", above=())
     target = measure.lowpass_peaking_db(QUALITY)
 
     vset2, (schematic_hz, schematic_db) = Block(reference, "schematic").trim(VSET1, target)
