@@ -130,3 +130,19 @@ column are from the schematic unless they say extracted, and name their runs.
        samples then hold 41.2 to 48.3 dB. The feedthrough capacitors were tried first and move the mean only
        about 0.005 % of g per fF.
      - dc_gain_mismatch (10 samples), dc_gain at every corner. The design failure notes record both attempts.
+   * - V8
+     - gm_cell carried four cparasitic wire loads, so the flattened schematic of biquad_hq held sixteen ideal
+       elements, which LVS can't match.
+     - blocks lvs
+     - gm_cell and biquad_hq hold devices only. The cells' wire loads sit in biquad_lq, one per net, and
+       biquad_hq takes its wiring from the extraction.
+     - lvs of biquad_hq in signoff/biquad_hq.toml.
+   * - V9
+     - hq_hd3 can't see a C2 error, a model fault patched into biquad_hq would reach no row once the extraction
+       replaces it, and a device added to a support block reshuffled every cell's draws because the support
+       blocks expanded first.
+     - risks dc_gain rows and the model fault
+     - The project's own rows hq_peak_shift (2 %) and hq_peaking_shift (0.15 dB) hold the extracted block's
+       peak against the schematic's at the same set points. hq_block takes its rails from rail_pair. probiq
+       expands its biquads first. The model fault is to patch biquad_lq, which stays schematic.
+     - hq_peak_shift and hq_peaking_shift at every corner, and the current check of the gain bench.

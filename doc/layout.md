@@ -55,26 +55,19 @@ at the same set points. It prints HD3 at 200 mVpp and 10 MHz (the locked row hq_
 peak frequency and peaking against the schematic's (rows hq_peak_shift and hq_peaking_shift, whose limits are
 explained beside them in the configuration).
 
-To simulate the extraction in the whole filter, signoff/probiq.toml needs one more entry, and `make signoff`
-already builds the layout first:
+Magic writes one transistor for every finger (400 in all, 96 of them in the dummies, against 48 instances in the
+schematic), and the whole filter ran several times slower on that netlist. `make extraction` therefore runs
+`signoff extract` once more into build/extracted/magic/ and merges the parallel fingers into multi-finger devices
+(probiq/extraction.py), keeping every capacitor, and both configurations simulate that netlist through the
+`extracted` key of biquad_hq. signoff/probiq.toml lists biquad_hq with its layout and leaves probiq itself out,
+because a listed parent would hide the layout, and every deck includes circuits/probiq.sp after the cells.
 
-```
-[[cell]]
-name = "biquad_hq"
-layout = "build/layout/biquad_hq.gds"
-parasitics = "c"
-```
-
-That entry alone changes nothing, because a bench that lists only probiq gets probiq's whole schematic. Each
-bench must list biquad_hq ahead of probiq (`cell = ["biquad_hq", "probiq"]`), so that the extracted subcircuit
-comes first in the bench's netlist and ngspice keeps it. This was tried on the ripple bench in a scratch copy of
-the configuration (`signoff sim ... ripple`, not committed): at typical the ripple went from 0.132 dB on the
-schematic to 0.158 dB, and at fast_cold from 0.156 to 0.150 dB. The bench's CPU time rose from 10.5 to 64.1 s and
-from 29.9 to 85.7 s. Magic writes one transistor per finger (400 of them, 96 in the dummies, against 48
-instances in the schematic), and that is where the time goes. A copy of the extraction with the fingers merged
-ran the hq_block transient in 16 s instead of 69 s, but it moved the peak by -0.37 % and the peaking by
--0.06 dB at typical, most likely because the transistor model takes the junction perimeter per finger. It is
-not used until that is understood.
+The merge changes the response a little. At typical the extracted block peaks at 120.61 MHz merged and 121.00 MHz
+finger by finger (0.32 % apart), with 7.023 and 7.072 dB of peaking, and at fast_cold 174.81 and 175.52 MHz
+(0.40 %) with 7.024 and 7.093 dB (`signoff sim signoff/biquad_hq.toml hq_block`, once with `-D merged=` for
+Magic's own netlist, at commit 3bb3ef5). The merged devices are modelled as the schematic's multi-finger devices
+are, while single fingers each get the model's edges of a lone device, which most likely accounts for the
+difference. The hq_block run took 21 s merged and 70 s finger by finger at typical.
 
 ## Results
 
