@@ -127,8 +127,10 @@ column are from the schematic unless they say extracted, and name their runs.
        conductance is zero, so the trim left the mean at -0.34 % of g. The capacitor ratios were reset
        (biquad_hq unit from 0.125 to 0.154 pF, biquad_lq to 0.63 and 4.70 pF), which centres the typical mean
        near +0.06 % of g with the common-mode inverters and the impedance level unchanged. All ten typical
-       samples then hold 41.2 to 48.3 dB. The feedthrough capacitors were tried first and move the mean only
-       about 0.005 % of g per fF.
+       samples then held 41.2 to 48.3 dB with biquad_hq on its schematic, but with biquad_hq extracted one
+       sample misses (38.92 dB), because the mean of each sample still moves with its Q errors. The feedthrough
+       capacitors move the mean only about 0.005 % of g per fF, and more matching area overloads C2 (a third
+       attempt). The row stays pending with that figure.
      - dc_gain_mismatch (10 samples), dc_gain at every corner. The design failure notes record both attempts.
    * - V8
      - gm_cell carried four cparasitic wire loads, so the flattened schematic of biquad_hq held sixteen ideal

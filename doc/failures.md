@@ -91,6 +91,26 @@ to +0.06 % of g at 150 MHz, and in the typical 10-sample gm_gain run at commit a
 about 10 %, so 150 MHz now takes vset1 = 1.98 V at typical, and edge_high at slow_hot is 200.7 MHz. The corners
 without mismatch give 44.8 dB (fast_hot) to 54.4 dB (slow_hot).
 
+**With biquad_hq extracted, 1 of 10 samples misses again.** Once the filter simulates the extraction, biquad_hq's
+cells take the extraction's own draws, and the gain deck reads its four places with schematic cells of their own
+draws. In the typical 10-sample gm_gain run at commit 3bb3ef5 the samples give 38.92 to 47.39 dB. Sample 6 misses
+(mean -0.76 % of g at 120 MHz, lowest cell -1.13 %). Across the samples the mean at 150 MHz lies from -0.62 to
++0.35 % of g, while the eight cells of one sample spread 0.3 to 0.5 % of g either side of their mean, and g itself
+spreads about 0.7 % from cell to cell. The passband trim pays each sample's Q errors with net conductance, so most
+of the miss comes from the spread of the mean.
+
+**Attempt 3: more matching area does not fit the nodes.** With the signal inverters at L = 0.6 um and the
+common-mode inverters at L = 1 um (same W/L, 1.8 and 1.6 times the gate area), the typical gm_gain run on the
+extracted block (scratch copy of commit 3bb3ef5) needed vset1 = 2.24 V for 150 MHz against 1.98 V, and the
+trim could only reach 0.48 dB of ripple because the added gate capacitance raised biquad_lq's Q to 0.70 and
+lowered biquad_hq's to 2.12 at zero net conductance. With the common-mode inverters alone at L = 1 um the
+sections sat at Q 0.68 and 2.13 there. Recentring biquad_hq's Q by its unit capacitor, as in attempt 2, takes a
+0.203 pF unit and puts about 5.9 pF of sqrt(C1 C2) on the section against 4.4 pF now, so 150 MHz would need about
+18 % more g, near 57 mW of the 60 mW allowed at typical, and the 180 MHz edge at slow_hot (201 MHz now) would
+fall to about 180 MHz. The C2 node can't carry the extra gate capacitance, as the plan review expected, so the
+cell was left as it is. dc_gain_mismatch stays pending with its best figure, 38.92 dB in 1 of 10 samples with
+biquad_hq extracted.
+
 ## Bias generator
 
 All figures here are from the bias generator's own decks and its start-up bench run outside sign-off.
