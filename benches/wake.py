@@ -1,15 +1,20 @@
-"""Wake-up from en at 120, 150 and 180 MHz: until the edge is within 2 % and the output common mode within 20 mV."""
+"""Wake-up from en at 120, 150 and 180 MHz, from a full discharge and after short off times."""
 
 import numpy as np
 
 from probiq import filter, measure, ngspice
 
-EDGES = (120e6, 150e6, 180e6)
-WAKE_AT = 20e-9
-STOP = 420e-9
+# Off times of each tuning's record, after a first wake from a full discharge. The full discharge is the
+# worst case in every run so far, so the outer tunings take two gaps and the middle one all four.
+GAPS = {120e6: (10e-9, 30e-9), 150e6: (10e-9, 20e-9, 30e-9, 50e-9), 180e6: (10e-9, 30e-9)}
+FIRST_WAKE = 20e-9
+FULL_ON = 160e-9     # a wake from full discharge is the slowest
+GAP_ON = 130e-9
+STEP = 0.2e-9
 EDGE_BAND = 0.02
 CM_BAND = 0.02
 NUDGE = 0.005
+RAILS = ("v(xdut.vdd1)", "v(xdut.vdd2)")
 
 
 def sensitivities(bench, tuned):
@@ -22,27 +27,65 @@ def sensitivities(bench, tuned):
     return rail1, rail2
 
 
+def schedule(gaps, first=FIRST_WAKE, full_on=FULL_ON, gap_on=GAP_ON):
+    """en edges for one record, and the (label, rise, fall) of every wake in it.
+
+    The first wake is from a full discharge, and each later one follows an off time from gaps.
+    """
+    edges = [(0.0, False), (first, True)]
+    wakes = [("full", first, first + full_on)]
+    for gap in gaps:
+        fall = wakes[-1][2]
+        rise = fall + gap
+        edges += [(fall, False), (rise, True)]
+        wakes.append((f"off{gap * 1e9:.0f}", rise, rise + gap_on))
+    return edges, wakes
+
+
+def wake_figures(table, wakes, tuned, rail1, rail2):
+    """Wake time, edge and common-mode times and each rail's overshoot of every wake in a record."""
+    time = table["time"]
+    error = (np.abs(rail1 * (table[RAILS[0]] - tuned.vdd1)) + np.abs(rail2 * (table[RAILS[1]] - tuned.vdd2))) / tuned.edge
+    common = (table["v(outp)"] + table["v(outn)"]) / 2
+    figures = {}
+    for label, rise, fall in wakes:
+        inside = (time <= fall)
+        edge_time = measure.settling_time(time[inside], error[inside], 0.0, EDGE_BAND, rise)
+        common_time = measure.settling_time(time[inside], common[inside], tuned.output_cm, CM_BAND, rise)
+        figures[label] = {
+            "wake": max(edge_time, common_time),
+            "edge": edge_time,
+            "cm": common_time,
+            "vdd1_overshoot": measure.overshoot(time, table[RAILS[0]], tuned.vdd1, rise, fall),
+            "vdd2_overshoot": measure.overshoot(time, table[RAILS[1]], tuned.vdd2, rise, fall),
+        }
+    return figures
+
+
 def main():
     bench = filter.Filter(ngspice.Session())
-    times = []
-    for edge in EDGES:
+    found = []
+    for edge, gaps in GAPS.items():
         tuned = bench.tune(edge)
         rail1, rail2 = sensitivities(bench, tuned)
-        name = f"wake{edge / 1e6:.0f}"
-        _, table = bench.transient(name, tuned.vset1, tuned.vset2, STOP, ["v(xdut.vdd1)", "v(xdut.vdd2)", "v(outp)", "v(outn)"], en=WAKE_AT)
-        time = table["time"]
-        error = (np.abs(rail1 * (table["v(xdut.vdd1)"] - tuned.vdd1)) + np.abs(rail2 * (table["v(xdut.vdd2)"] - tuned.vdd2))) / tuned.edge
-        common = (table["v(outp)"] + table["v(outn)"]) / 2
-        edge_time = measure.settling_time(time, error, 0.0, EDGE_BAND, WAKE_AT)
-        common_time = measure.settling_time(time, common, tuned.output_cm, CM_BAND, WAKE_AT)
-        times.append(max(edge_time, common_time))
-        label = f"{edge / 1e6:.0f}"
-        print(f"wake_{label}_ns = {times[-1] * 1e9:.2f}")
-        print(f"wake_edge_{label}_ns = {edge_time * 1e9:.2f}")
-        print(f"wake_cm_{label}_ns = {common_time * 1e9:.2f}")
-        print(f"edge_per_vdd1_{label}_mhz_per_v = {rail1 / 1e6:.2f}")
-        print(f"edge_per_vdd2_{label}_mhz_per_v = {rail2 / 1e6:.2f}")
-    print(f"wake_ns = {measure.worst(times, 'max') * 1e9:.2f}")
+        edges, wakes = schedule(gaps)
+        tag = f"{edge / 1e6:.0f}"
+        _, table = bench.transient(f"wake{tag}", tuned.vset1, tuned.vset2, wakes[-1][2],
+                                   [*RAILS, "v(outp)", "v(outn)"], en=edges, step=STEP)
+        figures = wake_figures(table, wakes, tuned, rail1, rail2)
+        for label, values in figures.items():
+            print(f"wake_{tag}_{label}_ns = {values['wake'] * 1e9:.2f}")
+            print(f"wake_edge_{tag}_{label}_ns = {values['edge'] * 1e9:.2f}")
+            print(f"wake_cm_{tag}_{label}_ns = {values['cm'] * 1e9:.2f}")
+            print(f"vdd1_overshoot_{tag}_{label}_mv = {values['vdd1_overshoot'] * 1e3:.1f}")
+            print(f"vdd2_overshoot_{tag}_{label}_mv = {values['vdd2_overshoot'] * 1e3:.1f}")
+        print(f"wake_{tag}_ns = {measure.worst([values['wake'] for values in figures.values()], 'max') * 1e9:.2f}")
+        print(f"edge_per_vdd1_{tag}_mhz_per_v = {rail1 / 1e6:.2f}")
+        print(f"edge_per_vdd2_{tag}_mhz_per_v = {rail2 / 1e6:.2f}")
+        found += figures.values()
+    print(f"wake_ns = {measure.worst([values['wake'] for values in found], 'max') * 1e9:.2f}")
+    for rail in ("vdd1", "vdd2"):
+        print(f"{rail}_overshoot_mv = {measure.worst([values[f'{rail}_overshoot'] for values in found], 'max') * 1e3:.1f}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 

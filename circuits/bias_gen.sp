@@ -29,12 +29,13 @@ XMSS kick nbias vssa vssa sg13_hv_nmos w=24u l=0.45u ; trips at 0.6 to 0.8 V on 
 XMSD kick en_b vssa vssa sg13_hv_nmos w=1u l=0.45u
 XMSU pgate kick vssa vssa sg13_hv_nmos w=1u l=2u ; long, so the kick lands pgate near 1 V and not at vssa
 
-* one-shot, about 30 ns from en rising
+* one-shot, 80 to 125 ns from en rising, the time-out of the rails' start amplifiers
 * The delay capacitor goes to vdda, so a supply ramp with en high fires the pulse as well.
 XI1P en_b en vdda vdda sg13_hv_pmos w=2u l=0.4u
 XI1N en_b en vssa vssa sg13_hv_nmos w=1u l=0.45u
-XRD en_b delay vssa rppd w=1u l=140u ; 36 kohm with 1 pF, 25 to 37 ns of pulse (schematic, five corners)
-XCD delay vdda cap_cmim w=26u l=26u
+XRD en_b delay vssa rppd w=1u l=280u ; 73 kohm with 1.7 pF, longer than the slowest rail ramp, which ends the start itself
+XCD delay vdda cap_cmim w=34u l=34u
+XMDR delay en vdda vdda sg13_hv_pmos w=8u l=0.4u ; resets the delay node within a nanosecond of en falling, so a short gap still gives a full pulse
 XI2P late delay vdda vdda sg13_hv_pmos w=2u l=0.4u
 XI2N late delay vssa vssa sg13_hv_nmos w=1u l=0.45u
 XI3P late_b late vdda vdda sg13_hv_pmos w=2u l=0.4u

@@ -1,7 +1,9 @@
 * error_amp: NMOS-input folded cascode, out high when disabled
 .subckt error_amp vdda vssa en inp inn out nbias slices=1
 * The core is built of identical slices of 80 uA tail each, so gm and the output slew current scale with
-* slices while every current density, and so the bias points, stays the same.
+* slices while every current density, and so the bias points, stays the same. The bias branches scale too,
+* because with one 20 uA branch the three-slice vbp took 25 ns to come up after en, and the folded nodes
+* collapsed meanwhile and kicked vset through the input pair.
 
 * enable inverter
 XMEI enb en vdda vdda sg13_hv_pmos w=1u l=0.45u
@@ -14,14 +16,14 @@ XMT tail nbias tailsw vssa sg13_hv_nmos w={16u*slices} l=2u ng={2*slices} ; 80 u
 XMTS tailsw en vssa vssa sg13_hv_nmos w={8u*slices} l=0.45u ng={slices}
 
 * bias branches
-XMB1 vbp nbias bias1sw vssa sg13_hv_nmos w=4u l=2u ; 20 uA
-XMB1S bias1sw en vssa vssa sg13_hv_nmos w=2u l=0.45u
-XMR1 vbp vbp vdda vdda sg13_hv_pmos w=4u l=1u
-XMB2 vcp nbias bias2sw vssa sg13_hv_nmos w=4u l=2u ; 20 uA
-XMB2S bias2sw en vssa vssa sg13_hv_nmos w=2u l=0.45u
-XMR2 vcp vcp vdda vdda sg13_hv_pmos w=0.8u l=1u ; five times the density of XMR1, so the top sources keep a little more than their saturation voltage
-XMB3 vcn vbp vdda vdda sg13_hv_pmos w=4u l=1u ; 20 uA
-XMR3 vcn vcn vssa vssa sg13_hv_nmos w=0.6u l=2u ; three times the density of the bottom mirror
+XMB1 vbp nbias bias1sw vssa sg13_hv_nmos w={4u*slices} l=2u ng={slices} ; 20 uA a slice
+XMB1S bias1sw en vssa vssa sg13_hv_nmos w={2u*slices} l=0.45u ng={slices}
+XMR1 vbp vbp vdda vdda sg13_hv_pmos w={4u*slices} l=1u ng={slices}
+XMB2 vcp nbias bias2sw vssa sg13_hv_nmos w={4u*slices} l=2u ng={slices} ; 20 uA a slice
+XMB2S bias2sw en vssa vssa sg13_hv_nmos w={2u*slices} l=0.45u ng={slices}
+XMR2 vcp vcp vdda vdda sg13_hv_pmos w={0.8u*slices} l=1u ng={slices} ; five times the density of XMR1, so the top sources keep a little more than their saturation voltage
+XMB3 vcn vbp vdda vdda sg13_hv_pmos w={4u*slices} l=1u ng={slices} ; 20 uA a slice
+XMR3 vcn vcn vssa vssa sg13_hv_nmos w={0.6u*slices} l=2u ng={slices} ; three times the density of the bottom mirror
 
 * folded cascode
 XMP1 fold1 vbp vdda vdda sg13_hv_pmos w={20u*slices} l=1u ng={2*slices} ; 100 uA a slice each, above the whole tail so the output can sink 80 uA a slice

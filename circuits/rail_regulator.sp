@@ -1,6 +1,6 @@
 * rail_regulator: PMOS-pass follower of vset, compensated at the pass gate
 .subckt rail_regulator vdda vssa en start vset out sense nbias
-+ wpass=1000u fingers=100 ccomp=3p cdecouple=70p wstart=0.5u slices=1
++ wpass=1000u fingers=100 ccomp=3p cdecouple=70p wstart=0.5u slices=1 wskew=6u cmiller=20p wswitch=40u wreplica=4u wpreslew=2u
 
 * enable inverter
 XMEI enb en vdda vdda sg13_hv_pmos w=1u l=0.45u
@@ -12,17 +12,64 @@ XMPASS out gate vdda vdda sg13_hv_pmos w={wpass} l=0.4u ng={fingers} ; minimum l
 XCC gate vdda cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)} ; dominant pole, several times the pass device's own gate capacitance so it alone sets the unity-gain frequency
 XCD out vssa cap_cmim w={sqrt(cdecouple/1.5e-3)} l={sqrt(cdecouple/1.5e-3)} ; holds the rail against the cells' signal current
 
-* start amplifier, only while start is high
+* rail near vset
+* The wider out device trips the comparator 45 to 55 mV below vset (schematic, typical, from a full discharge and
+* after 20 ns off).
+XMCT ctail start vssa vssa sg13_hv_nmos w=2u l=1u
+XMC1 cref vset ctail vssa sg13_hv_nmos w=4u l=0.45u
+XMC2 cbelow out ctail vssa sg13_hv_nmos w={wskew} l=0.45u
+XMCL1 cref cref vdda vdda sg13_hv_pmos w=4u l=0.45u
+XMCL2 cbelow cref vdda vdda sg13_hv_pmos w=4u l=0.45u
+XMCP cbelow start vdda vdda sg13_hv_pmos w=1u l=0.45u ; holds the output high before the tail runs, so start can't set the latch
+XMAP above cbelow vdda vdda sg13_hv_pmos w=1u l=0.45u
+XMAN above cbelow vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+
+* latch, set on the rail reaching the trip point, cleared while en is low
+XMLS1 done_b above lset vssa sg13_hv_nmos w=1u l=0.45u
+XMLS2 lset start vssa vssa sg13_hv_nmos w=1u l=0.45u
+XMLR done_b en vdda vdda sg13_hv_pmos w=1u l=0.45u
+XMLH1 done done_b vdda vdda sg13_hv_pmos w=0.5u l=2u ; weak keeper, so set and clear overpower it
+XMLH2 done done_b vssa vssa sg13_hv_nmos w=0.5u l=2u
+XMLH3 done_b done vdda vdda sg13_hv_pmos w=0.5u l=2u
+XMLH4 done_b done vssa vssa sg13_hv_nmos w=0.5u l=2u
+
+* boost = start and not done
+XMBA boost_b start vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMBB boost_b done_b vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMBC boost_b start bstack vssa sg13_hv_nmos w=1u l=0.45u
+XMBD bstack done_b vssa vssa sg13_hv_nmos w=1u l=0.45u
+XMBP boost boost_b vdda vdda sg13_hv_pmos w=4u l=0.4u
+XMBN boost boost_b vssa vssa sg13_hv_nmos w=2u l=0.45u
+
+* Miller capacitor, only while boost is high
+* It turns the start amplifier's current into a rail ramp of wstart current over cmiller, whatever the load, and
+* damps the approach to vset. Left on, it would take the compensation from XCC, so it is switched out after the start.
+XCM out miller cap_cmim w={sqrt(cmiller/1.5e-3)} l={sqrt(cmiller/1.5e-3)}
+XMMS miller boost_b gate vdda sg13_hv_pmos w={wswitch} l=0.4u ng={wswitch/10u} ; wide, because its resistance with cmiller puts a zero into the start loop
+XMMR miller en vdda vdda sg13_hv_pmos w=2u l=0.4u ; parks the plate at vdda, where the gate starts
+
+* fast pull-down of the gate until the pass device starts to conduct
+* XMRP copies the pass device at 1/100 to 1/200 and wins against XMRK's few uA once the pass device carries a
+* few mA, which ends the pull-down. The wake then spends 10 to 15 ns instead of 30 ns before the rail moves.
+XMRP conducting gate vdda vdda sg13_hv_pmos w={wreplica} l=0.4u
+XMRK conducting boost vssa vssa sg13_hv_nmos w=0.5u l=10u
+XMII idle conducting vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMIN idle conducting vssa vssa sg13_hv_nmos w=1u l=0.45u
+XMPS1 gate boost preslew vssa sg13_hv_nmos w={wpreslew} l=0.45u
+XMPS2 preslew idle vssa vssa sg13_hv_nmos w={wpreslew} l=0.45u
+
+* start amplifier, only while boost is high
 XMS1 sdrain vset stail vssa sg13_hv_nmos w=10u l=0.45u ng=2 ; pulls the pass gate down while out is below vset
-XMSS sdrain start gate vssa sg13_hv_nmos w=10u l=0.45u ng=2 ; opens the pair from the gate, which would otherwise be pulled towards vset when the tail is off
+XMSS sdrain boost gate vssa sg13_hv_nmos w=10u l=0.45u ng=2 ; opens the pair from the gate, which would otherwise be pulled towards vset when the tail is off
 XMS2 smirror out stail vssa sg13_hv_nmos w=10u l=0.45u ng=2 ; on out, not sense, so the loop-gain break stays at the error amplifier
-XMST stail start vssa vssa sg13_hv_nmos w={wstart} l=0.45u ; current set by start alone, because nbias is still rising
+XMST stail boost vssa vssa sg13_hv_nmos w={wstart} l=0.45u ; current set by boost alone, because nbias is still rising
 XMSM1 smirror smirror vdda vdda sg13_hv_pmos w=20u l=0.45u ng=2
 XMSM2 gate smirror vdda vdda sg13_hv_pmos w=20u l=0.45u ng=2
-XMSOFF smirror start vdda vdda sg13_hv_pmos w=1u l=0.45u ; keeps XMSM2 off between wakes
+XMSOFF smirror boost vdda vdda sg13_hv_pmos w=1u l=0.45u ; keeps XMSM2 off between wakes
 
-* discharge when disabled
-XMDIS out enb vssa vssa sg13_hv_nmos w=4u l=0.45u ; empties 70 pF well within the off time
+* off when disabled
+XMGOFF gate en vdda vdda sg13_hv_pmos w=10u l=0.4u ; turns the pass device off within a few ns, far faster than the error amplifier's own pull-up
+XMDIS out enb vssa vssa sg13_hv_nmos w=16u l=0.45u ; empties the rail, and with it the Miller capacitor that XMMR recharges from vdda, within about 100 ns
 
 * wire loads
 XW1 gate vssa cparasitic c=50f

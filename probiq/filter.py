@@ -170,7 +170,8 @@ class Filter:
         columns = " ".join(vectors)
         control = [f"tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}", f"wrdata {name}.txt {columns}"]
         # the saved operating point has the rails up, so it only helps a record that starts enabled
-        circuit = self.netlist(vset1, vset2, en=en, signal=signal) if en == "high" else testbench.netlist(vset1, vset2, en=en, signal=signal, cell=self.cell)
+        enabled = en == "high" or (isinstance(en, list) and bool(en[0][1]))
+        circuit = self.netlist(vset1, vset2, en=en, signal=signal) if enabled else testbench.netlist(vset1, vset2, en=en, signal=signal, cell=self.cell)
         text = self.session.run(name, circuit, "\n".join(control))
         table = measure.read_table(self.session.path(f"{name}.txt"), ["time", *vectors])
         return text, table

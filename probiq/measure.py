@@ -192,13 +192,9 @@ def settling_time(t, y, final, band, start):
     t, y = _curve(t, y, "transient record")
     if band <= 0:
         raise MeasureError(f"band must be positive, got {band}")
-    if not t[0] <= start <= t[-1]:
-        raise MeasureError(f"start {start:.4g} s is outside the record "
-                           f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    _inside(t, start)
 
-    first = np.searchsorted(t, start, side="right")
-    times = np.concatenate(([start], t[first:]))
-    values = np.concatenate(([np.interp(start, t, y)], y[first:]))
+    times, values = _from(t, y, start)
     outside = np.abs(values - final) > band
     if outside[-1]:
         raise MeasureError(
@@ -211,6 +207,45 @@ def settling_time(t, y, final, band, start):
     level = final + band if values[last] > final else final - band
     leaves = _between(times[last], times[last + 1], values[last], values[last + 1], level)
     return leaves - start
+
+
+def time_below(t, y, level, start):
+    """Time from `start` after which y stays at or below level to the end.
+
+    Zero if y never rises above level after start.
+    """
+    t, y = _curve(t, y, "transient record")
+    _inside(t, start)
+    times, values = _from(t, y, start)
+    above = values > level
+    if above[-1]:
+        raise MeasureError(f"still above {level:.4g} at the end of the record "
+                           f"({values[-1]:.6g} at {times[-1]:.4g} s)")
+    if not above.any():
+        return 0.0
+    last = np.flatnonzero(above)[-1]
+    return _between(times[last], times[last + 1], values[last], values[last + 1], level) - start
+
+
+def overshoot(t, y, final, start, stop):
+    """Highest excursion of y above final from start to stop, negative if y stays below final."""
+    t, y = _curve(t, y, "transient record")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the record ({t[0]:.4g} to {t[-1]:.4g} s)")
+    inside = (t > start) & (t < stop)
+    values = np.concatenate((np.interp([start, stop], t, y), y[inside]))
+    return float(values.max() - final)
+
+
+def _inside(t, start):
+    if not t[0] <= start <= t[-1]:
+        raise MeasureError(f"start {start:.4g} s is outside the record "
+                           f"({t[0]:.4g} to {t[-1]:.4g} s)")
+
+
+def _from(t, y, start):
+    first = np.searchsorted(t, start, side="right")
+    return np.concatenate(([start], t[first:])), np.concatenate(([np.interp(start, t, y)], y[first:]))
 
 
 # loops

@@ -1,5 +1,7 @@
 """The circuit around the filter that every bench shares: supply, en, set points, source and sampler load."""
 
+import math
+
 SOURCE_OHMS = 50       # each side of the 100 ohm differential source
 SAMPLER_FARADS = 200e-15
 SET_OHMS = 10e3        # the lane's DAC, seen through its output resistance
@@ -10,7 +12,8 @@ EDGE_SECONDS = 1e-9
 def netlist(vset1, vset2, en="high", signal="ac", cell="probiq"):
     """The testbench around one probiq.
 
-    en is "high", "low" or a wake time in seconds (en rises then, with a 1 ns edge). signal is "ac" (1 V
+    en is "high", "low", a wake time in seconds (en rises then, with a 1 ns edge), or a list of (seconds, high)
+    edges whose first entry, at time 0, gives the starting level. signal is "ac" (1 V
     differential small signal), "none", or a list of (frequency, volts peak differential) tones.
     """
     lines = [
@@ -42,8 +45,27 @@ def _enable(en):
         return "VEN en_drive 0 DC {vdd}"
     if en == "low":
         return "VEN en_drive 0 DC 0"
-    start = float(en)
-    return f"VEN en_drive 0 PWL(0 0 {start:.6g} 0 {start + EDGE_SECONDS:.6g} {{vdd}})"
+    if isinstance(en, (int, float)):
+        en = [(0.0, False), (en, True)]
+    return f"VEN en_drive 0 PWL({' '.join(_levels(en))})"
+
+
+def _levels(edges):
+    """PWL points of en for a list of (seconds, high) edges, the first at time 0 giving the starting level."""
+    if not edges or edges[0][0] != 0:
+        raise ValueError(f"en edges must start with the level at time 0, got {edges}")
+    high = bool(edges[0][1])
+    points = [f"0 {_level(high)}"]
+    for (time, level), (later, _) in zip(edges[1:], [*edges[2:], (math.inf, None)]):
+        if bool(level) == high or time <= 0 or later < time + EDGE_SECONDS:
+            raise ValueError(f"en edges must alternate, each at least {EDGE_SECONDS:g} s after the last: {edges}")
+        points += [f"{time:.6g} {_level(high)}", f"{time + EDGE_SECONDS:.6g} {_level(level)}"]
+        high = bool(level)
+    return points
+
+
+def _level(high):
+    return "{vdd}" if high else "0"
 
 
 def _source(signal):

@@ -1,7 +1,12 @@
+import math
+
+import numpy as np
 import pytest
 
 from benches.stability import broken_netlist
+from benches.wake import schedule, wake_figures
 from probiq import testbench
+from probiq.measure import MeasureError
 from probiq.ngspice import SimulationError, cpu_seconds, nodesets, printed
 
 CASES = "tests/cases"
@@ -98,3 +103,71 @@ def test_cpu_seconds_counts_work_done_here():
     while cpu_seconds() - before < 0.05:
         total += sum(range(1000))
     assert 0.05 <= cpu_seconds() - before < 1.0
+
+
+# en patterns
+
+def test_en_pattern_alternates_with_one_nanosecond_edges():
+    line = next(line for line in testbench.netlist(1.9, 1.86, en=[(0, True), (20e-9, False), (30e-9, True)]).split("\n")
+                if line.startswith("VEN"))
+    assert line == "VEN en_drive 0 PWL(0 {vdd} 2e-08 {vdd} 2.1e-08 0 3e-08 0 3.1e-08 {vdd})"
+
+
+@pytest.mark.parametrize("edges", [
+    [],
+    [(5e-9, True)],
+    [(0, False), (20e-9, False)],
+    [(0, False), (20e-9, True), (20.5e-9, False)],
+])
+def test_en_pattern_refuses_edges_that_do_not_alternate(edges):
+    with pytest.raises(ValueError):
+        testbench.netlist(1.9, 1.86, en=edges)
+
+
+# wake schedule and figures
+
+def test_wake_schedule_puts_each_gap_between_wakes():
+    edges, wakes = schedule((10e-9, 50e-9), first=20e-9, full_on=150e-9, gap_on=100e-9)
+    assert [level for _, level in edges] == [False, True, False, True, False, True]
+    assert [time for time, _ in edges] == pytest.approx([0.0, 20e-9, 170e-9, 180e-9, 280e-9, 330e-9])
+    assert [label for label, _, _ in wakes] == ["full", "off10", "off50"]
+    assert [time for _, rise, fall in wakes for time in (rise, fall)] == pytest.approx([20e-9, 170e-9, 180e-9, 280e-9, 330e-9, 430e-9])
+
+
+class Tuned:
+    vdd1, vdd2, output_cm, edge = 1.9, 1.86, 0.95, 150e6
+
+
+def wake_record(rise, overshoot1, delay):
+    """Two wakes: vdd1 a first-order rise with a bump, vdd2 and the common mode already settled."""
+    time = np.linspace(0, 400e-9, 8001)
+    vdd1 = np.full_like(time, Tuned.vdd1)
+    for start in rise:
+        after = time >= start + delay
+        vdd1[after] = Tuned.vdd1 * (1 - np.exp(-(time[after] - start - delay) / 10e-9))
+        vdd1[after] += overshoot1 * np.exp(-((time[after] - start - delay - 100e-9) / 5e-9) ** 2)
+    return {"time": time, "v(xdut.vdd1)": vdd1, "v(xdut.vdd2)": np.full_like(time, Tuned.vdd2),
+            "v(outp)": np.full_like(time, Tuned.output_cm), "v(outn)": np.full_like(time, Tuned.output_cm)}
+
+
+def test_wake_figures_time_each_wake_in_its_own_window():
+    table = wake_record([20e-9, 220e-9], 0.03, 0.0)
+    wakes = [("full", 20e-9, 200e-9), ("off20", 220e-9, 400e-9)]
+    # error in edge is 450 MHz/V times the vdd1 error over 150 MHz, so the band is 6.67 mV on vdd1
+    band = 0.02 * Tuned.edge / 450e6
+    figures = wake_figures(table, wakes, Tuned, 450e6, -250e6)
+    for label, rise, _ in wakes:
+        assert figures[label]["vdd1_overshoot"] == pytest.approx(0.03, abs=2e-4)
+        assert figures[label]["vdd2_overshoot"] == pytest.approx(0.0)
+        assert figures[label]["cm"] == 0.0
+        # the bump holds vdd1 outside the band until it has decayed to 6.67 mV
+        bump_end = 100e-9 + 5e-9 * math.sqrt(math.log(0.03 / band))
+        assert figures[label]["edge"] == pytest.approx(bump_end, abs=0.5e-9)
+        assert figures[label]["wake"] == figures[label]["edge"]
+
+
+def test_wake_figures_fail_on_a_wake_that_does_not_settle():
+    table = wake_record([20e-9], 0.0, 0.0)
+    table["v(xdut.vdd1)"][table["time"] > 190e-9] = 1.5
+    with pytest.raises(MeasureError, match="still outside"):
+        wake_figures(table, [("full", 20e-9, 200e-9)], Tuned, 450e6, -250e6)

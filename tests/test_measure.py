@@ -6,8 +6,8 @@ import pytest
 from scipy import signal
 
 from probiq.measure import (MeasureError, band_noise_rms, dc_gain_db, edge_hz, harmonic_dbc,
-                            loop_margins, mean_over, read_table, ripple_db, settling_time, tone,
-                            tone_gain_db, worst)
+                            loop_margins, mean_over, overshoot, read_table, ripple_db, settling_time,
+                            time_below, tone, tone_gain_db, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -414,3 +414,65 @@ def test_dc_gain_refuses():
         dc_gain_db(3.5e-3, 0.0)
     with pytest.raises(MeasureError, match="no finite gain"):
         dc_gain_db(3.5e-3, math.nan)
+
+
+# turn-off and overshoot
+
+def test_time_below_takes_the_last_crossing_down():
+    t = np.array([0.0, 10, 20, 30, 40, 50])
+    late = np.array([9.0, 2.0, 8.0, 4.0, 1.0, 1.0])
+    early = np.array([9.0, 8.0, 2.0, 4.0, 1.0, 1.0])
+    assert time_below(t, late, 5.0, 0.0) == pytest.approx(20 + 10 * 3 / 4)
+    assert time_below(t, early, 5.0, 0.0) == pytest.approx(10 + 10 * 3 / 6)
+    assert time_below(t, late, 5.0, 15.0) == pytest.approx(12.5)
+
+
+def test_time_below_of_an_exponential_decay():
+    t = np.linspace(0, 1e-6, 10001)
+    current = 1e-3 * np.exp(-t / 50e-9)
+    assert time_below(t, current, 5e-6, 0.0) == pytest.approx(50e-9 * math.log(200), rel=1e-3)
+    # a current that only goes negative is under the limit from the start
+    assert time_below(t, -current, 5e-6, 0.0) == 0.0
+
+
+def test_time_below_refuses():
+    t = np.array([0.0, 10, 20])
+    with pytest.raises(MeasureError, match="still above"):
+        time_below(t, np.array([9.0, 1.0, 6.0]), 5.0, 0.0)
+    with pytest.raises(MeasureError, match="outside the record"):
+        time_below(t, np.array([9.0, 1.0, 1.0]), 5.0, 30.0)
+    with pytest.raises(MeasureError, match="NaN"):
+        time_below(t, np.array([9.0, np.nan, 1.0]), 5.0, 0.0)
+
+
+def test_overshoot_of_a_damped_step():
+    t = np.linspace(0, 200e-9, 4001)
+    rail = 1.9 * (1 - np.exp(-t / 10e-9) * np.cos(2 * np.pi * t / 40e-9))
+    # the first peak of the cosine-damped step is near half a period
+    peak = rail.max() - 1.9
+    assert 0.1 < peak < 0.5
+    assert overshoot(t, rail, 1.9, 0.0, 200e-9) == pytest.approx(peak)
+    assert overshoot(t, rail, 1.9, 100e-9, 200e-9) == pytest.approx(np.max(rail[t >= 100e-9]) - 1.9)
+
+
+def test_overshoot_picks_the_highest_in_either_order():
+    t = np.array([0.0, 10, 20, 30, 40])
+    assert overshoot(t, np.array([0.0, 1.95, 1.92, 1.9, 1.9]), 1.9, 0.0, 40.0) == pytest.approx(0.05)
+    assert overshoot(t, np.array([0.0, 1.92, 1.95, 1.9, 1.9]), 1.9, 0.0, 40.0) == pytest.approx(0.05)
+
+
+def test_overshoot_is_negative_below_final_and_keeps_its_window():
+    t = np.array([0.0, 10, 20, 30])
+    rail = np.array([0.0, 1.0, 1.8, 2.5])
+    assert overshoot(t, rail, 1.9, 0.0, 20.0) == pytest.approx(-0.1)
+    assert overshoot(t, rail, 1.9, 0.0, 25.0) == pytest.approx(0.25)
+
+
+def test_overshoot_refuses():
+    t = np.array([0.0, 10, 20])
+    with pytest.raises(MeasureError, match="not inside"):
+        overshoot(t, np.array([0.0, 1.0, 2.0]), 1.9, 5.0, 30.0)
+    with pytest.raises(MeasureError, match="not inside"):
+        overshoot(t, np.array([0.0, 1.0, 2.0]), 1.9, 10.0, 10.0)
+    with pytest.raises(MeasureError, match="NaN"):
+        overshoot(t, np.array([0.0, np.nan, 2.0]), 1.9, 0.0, 20.0)
