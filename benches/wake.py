@@ -11,6 +11,7 @@ FIRST_WAKE = 20e-9
 FULL_ON = 160e-9     # a wake from full discharge is the slowest
 GAP_ON = 130e-9
 STEP = 0.2e-9
+TAIL = 1e-9
 EDGE_BAND = 0.02
 CM_BAND = 0.02
 NUDGE = 0.005
@@ -70,7 +71,8 @@ def main():
         rail1, rail2 = sensitivities(bench, tuned)
         edges, wakes = schedule(gaps)
         tag = f"{edge / 1e6:.0f}"
-        _, table = bench.transient(f"wake{tag}", tuned.vset1, tuned.vset2, wakes[-1][2],
+        # run a little past the last window, because ngspice may stop a rounding error short of its stop time
+        _, table = bench.transient(f"wake{tag}", tuned.vset1, tuned.vset2, wakes[-1][2] + TAIL,
                                    [*RAILS, "v(outp)", "v(outn)"], en=edges, step=STEP)
         figures = wake_figures(table, wakes, tuned, rail1, rail2)
         for label, values in figures.items():
