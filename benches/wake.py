@@ -4,9 +4,10 @@ import numpy as np
 
 from probiq import filter, measure, ngspice
 
-# Off times of each tuning's record, after a first wake from a full discharge. The full discharge is the
-# worst case in every run so far, so the outer tunings take two gaps and the middle one all four.
-GAPS = {120e6: (10e-9, 30e-9), 150e6: (10e-9, 20e-9, 30e-9, 50e-9), 180e6: (10e-9, 30e-9)}
+# Off times of each tuning's record, after a first wake from a full discharge. The full discharge was the
+# slowest wake at every corner and tuning, and 30 ns off was slower than 10 ns at 120 and 180 MHz, so the
+# outer tunings take only that gap and the middle one all four.
+GAPS = {120e6: (30e-9,), 150e6: (10e-9, 20e-9, 30e-9, 50e-9), 180e6: (30e-9,)}
 FIRST_WAKE = 20e-9
 FULL_ON = 160e-9     # a wake from full discharge is the slowest
 GAP_ON = 130e-9

@@ -1,6 +1,6 @@
 * rail_regulator: PMOS-pass follower of vset, compensated at the pass gate
 .subckt rail_regulator vdda vssa en start vset out sense nbias
-+ wpass=1000u fingers=100 ccomp=3p cdecouple=70p wstart=0.5u slices=1 wskew=6u cmiller=20p wswitch=40u wreplica=4u wpreslew=2u
++ wpass=1000u fingers=100 ccomp=3p cdecouple=70p wstart=0.5u slices=1 wskew=6u cmiller=20p wswitch=40u wreplica=4u wpreslew=2u wpath=20u
 
 * enable inverter
 XMEI enb en vdda vdda sg13_hv_pmos w=1u l=0.45u
@@ -13,8 +13,8 @@ XCC gate vdda cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)} ; dominant 
 XCD out vssa cap_cmim w={sqrt(cdecouple/1.5e-3)} l={sqrt(cdecouple/1.5e-3)} ; holds the rail against the cells' signal current
 
 * rail near vset
-* The wider out device trips the comparator 45 to 55 mV below vset (schematic, typical, from a full discharge and
-* after 20 ns off).
+* The wider out device trips the comparator about 65 mV below vset at typical and 75 mV at slow_hot. At
+* fast_cold the fast ramp outruns it, and it trips 5 to 40 mV below vset (schematic, first wake).
 XMCT ctail start vssa vssa sg13_hv_nmos w=2u l=1u
 XMC1 cref vset ctail vssa sg13_hv_nmos w=4u l=0.45u
 XMC2 cbelow out ctail vssa sg13_hv_nmos w={wskew} l=0.45u
@@ -41,26 +41,40 @@ XMBD bstack done_b vssa vssa sg13_hv_nmos w=1u l=0.45u
 XMBP boost boost_b vdda vdda sg13_hv_pmos w=4u l=0.4u
 XMBN boost boost_b vssa vssa sg13_hv_nmos w=2u l=0.45u
 
+* release, one inverter after boost falls
+* The switches open one inverter after the start tail is off. Opened first, they let the pair's drain
+* collapse, which kicked vset and the pass gate by 50 to 70 mV as the start ended.
+XMRLP release boost vdda vdda sg13_hv_pmos w=8u l=0.4u
+XMRLN release boost vssa vssa sg13_hv_nmos w=4u l=0.45u
+
 * Miller capacitor, only while boost is high
 * It turns the start amplifier's current into a rail ramp of wstart current over cmiller, whatever the load, and
 * damps the approach to vset. Left on, it would take the compensation from XCC, so it is switched out after the start.
 XCM out miller cap_cmim w={sqrt(cmiller/1.5e-3)} l={sqrt(cmiller/1.5e-3)}
-XMMS miller boost_b gate vdda sg13_hv_pmos w={wswitch} l=0.4u ng={wswitch/10u} ; wide, because its resistance with cmiller puts a zero into the start loop
+XMMS miller release gate vdda sg13_hv_pmos w={wswitch} l=0.4u ng={wswitch/10u} ; wide, because its resistance with cmiller puts a zero into the start loop
 XMMR miller en vdda vdda sg13_hv_pmos w=2u l=0.4u ; parks the plate at vdda, where the gate starts
 
 * fast pull-down of the gate until the pass device starts to conduct
 * XMRP copies the pass device at 1/100 to 1/200 and wins against XMRK's few uA once the pass device carries a
-* few mA, which ends the pull-down. The wake then spends 10 to 15 ns instead of 30 ns before the rail moves.
+* few mA, which ends the pull-down. The rail then starts to move 10 to 20 ns after en instead of 30 ns.
 XMRP conducting gate vdda vdda sg13_hv_pmos w={wreplica} l=0.4u
 XMRK conducting boost vssa vssa sg13_hv_nmos w=0.5u l=10u
-XMII idle conducting vdda vdda sg13_hv_pmos w=1u l=0.4u
-XMIN idle conducting vssa vssa sg13_hv_nmos w=1u l=0.45u
+XMRD conducting enb vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+
+* The pull-down runs once a wake. A latch that en clears keeps it off once the pass device has conducted,
+* because the pass current can fall under the replica's threshold again as the start ramp slows down.
+XMIS idle conducting vssa vssa sg13_hv_nmos w=1u l=0.45u
+XMIR idle en vdda vdda sg13_hv_pmos w=1u l=0.45u
+XMKP idle_b idle vdda vdda sg13_hv_pmos w=0.5u l=2u ; weak keeper
+XMKN idle_b idle vssa vssa sg13_hv_nmos w=0.5u l=2u
+XMKH idle idle_b vdda vdda sg13_hv_pmos w=0.5u l=2u
+XMKL idle idle_b vssa vssa sg13_hv_nmos w=0.5u l=2u
 XMPS1 gate boost preslew vssa sg13_hv_nmos w={wpreslew} l=0.45u
 XMPS2 preslew idle vssa vssa sg13_hv_nmos w={wpreslew} l=0.45u
 
 * start amplifier, only while boost is high
 XMS1 sdrain vset stail vssa sg13_hv_nmos w=10u l=0.45u ng=2 ; pulls the pass gate down while out is below vset
-XMSS sdrain boost gate vssa sg13_hv_nmos w=10u l=0.45u ng=2 ; opens the pair from the gate, which would otherwise be pulled towards vset when the tail is off
+XMSS sdrain release gate vdda sg13_hv_pmos w={wpath} l=0.4u ng={wpath/5u} ; opens the pair from the gate when the tail is off. A PMOS, because an NMOS here barely conducted with the gate near 2.7 V at fast_cold
 XMS2 smirror out stail vssa sg13_hv_nmos w=10u l=0.45u ng=2 ; on out, not sense, so the loop-gain break stays at the error amplifier
 XMST stail boost vssa vssa sg13_hv_nmos w={wstart} l=0.45u ; current set by boost alone, because nbias is still rising
 XMSM1 smirror smirror vdda vdda sg13_hv_pmos w=20u l=0.45u ng=2
