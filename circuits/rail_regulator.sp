@@ -13,10 +13,14 @@ XCC gate vdda cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)} ; dominant 
 XCD out vssa cap_cmim w={sqrt(cdecouple/1.5e-3)} l={sqrt(cdecouple/1.5e-3)} ; holds the rail against the cells' signal current
 
 * rail near vset
-* The wider out device trips the comparator about 65 mV below vset at typical and 75 mV at slow_hot. At
-* fast_cold the fast ramp outruns it, and it trips 5 to 40 mV below vset (schematic, first wake).
+* The wider out device trips the comparator about 65 mV below vset at typical and 75 to 90 mV below at the
+* slow corners. At fast_cold the fast ramp outruns it, and it trips within 40 mV of vset (schematic, first wake).
+* Its vset comes through a 20 kohm and 0.5 pF filter, because its tail switching off at the end of the one-shot
+* kicked vset, and through it both rails, by 4 mV.
+XRF vset vsetf vssa rppd w=1u l=77u
+XCF vsetf vssa cap_cmim w=18u l=18u
 XMCT ctail start vssa vssa sg13_hv_nmos w=2u l=1u
-XMC1 cref vset ctail vssa sg13_hv_nmos w=4u l=0.45u
+XMC1 cref vsetf ctail vssa sg13_hv_nmos w=4u l=0.45u
 XMC2 cbelow out ctail vssa sg13_hv_nmos w={wskew} l=0.45u
 XMCL1 cref cref vdda vdda sg13_hv_pmos w=4u l=0.45u
 XMCL2 cbelow cref vdda vdda sg13_hv_pmos w=4u l=0.45u

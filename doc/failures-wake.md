@@ -3,7 +3,9 @@
 Every figure here is from the schematic. Most come from two decks run outside sign-off on the corner models: the
 whole filter in the project's testbench at the typical 150 MHz set points (vset1 1.8994 V, vset2 1.8602 V),
 either woken once and then after 10, 20, 30 and 50 ns off (the gap deck), or woken once and then after 20 ns
-off (the short gap deck). Figures from `signoff sim` runs name the bench and corner.
+off (the short gap deck). The first-wake deck wakes the filter once at the set points that the wake bench
+tuned at a corner (for example vset1 1.5789 V and vset2 1.5601 V for 120 MHz at fast_cold). Figures from
+`signoff sim` runs name the bench and corner.
 
 **No start pulse after a short off time.** The one-shot's delay node recharged through its 36 kohm resistor
 while en was low. In the gap deck of the first design at typical the start pulse lasted 0 ns after 10 and 20 ns
@@ -39,6 +41,28 @@ as the rail reached vset, so the comparator tripped late and vdd1 overshot by 39
 deck). The bias branches now scale with the slices, and the same wake overshoots by 4 mV. Capacitors of 1 pF and
 4 pF on vset cut the swing but slowed its recovery, which made the wake slower and the overshoot larger, so they
 were not kept.
+
+**The start amplifier lost its pull-down at fast_cold.** Its path to the pass gate was an NMOS switch driven
+from vdda, which barely conducts with the pass gate near 2.7 V, where the fast PMOS pass devices sit. At the
+120 MHz tuning vdd2 overshot by 120 mV and vdd1 by up to 47 mV (`signoff sim signoff/probiq.toml wake --corner
+fast_cold`). The switch is now a PMOS. A 20 um PMOS still limited the pull-down at slow_hot, where the gate sits
+near 2.0 V, and held the rail 80 to 100 mV under vset until the time-out, so vdd1's is 60 um.
+
+**The gate pull-down came back on as the ramp slowed.** Near vset the pass current of vdd2 at fast_cold fell
+under the replica's threshold again, the pull-down restarted and drove vdd2 past vset. A latch that en clears
+now lets the pull-down run only once a wake.
+
+**The end of the start kicked the pass gate.** The Miller and start switches opened on the same edge that
+turned the start tail off, so the pair's drain collapsed and, through the pair, pulled vset down by 45 mV for a
+few ns. The error amplifier then raised the gate by 50 to 70 mV and the rail dropped 40 mV, which cost about
+25 ns (117 ns in the first-wake deck at typical). The switches now open one inverter after the tail is off
+(98 ns). On vdd2 the 100 um Miller switch still injected enough charge into its small gate node to do
+the same, so it is 40 um there (93 ns).
+
+**A wider start pair overshot at fast_cold.** A 20 um pair shortened the slow approach at slow_hot (117 ns
+against 126 ns in the first-wake deck at 120 MHz), but at fast_cold and 120 MHz vdd1 overshot by 133 mV, so
+the pair stays at 10 um. Source degeneration of the pair and a slow RC start of the error amplifier's tail were
+tried as well, and both overshot by more than 100 mV at fast_cold.
 
 **The supply current fell under 5 uA only 274 ns after en** (disabled bench, fast_hot). The pull-up that parks
 the Miller capacitor's free plate at vdda recharges it from vdda while the rail discharges, and the 4 um
