@@ -71,7 +71,21 @@ discharge device took a few hundred ns. The discharge device is now 16 um.
 **vdd2 rides on vdd1 (open).** When vdd1 comes up first, the cells lift vdd2 to within about 10 mV of vdd1, so
 vdd2 peaks near vdd1's level instead of vset2, which lies 30 to 65 mV lower. The regulator can't sink current,
 and vdd2 returns only as the cells draw it down. In the gap deck at slow_cold vdd2 peaked 45 mV above its final
-value after 20 ns off. A sink on vdd2 for the start window was not tried, because its end would step the load.
+value after 20 ns off, before the start path was reworked. The final wake runs put vdd2's worst overshoot at
+35 mV (fast_cold). A sink on vdd2 for the start window was not tried, because its end would step the load.
+
+**vdd1 overshoots when vdd2 arrives late (open).** At slow_cold and 180 MHz vdd2 ramps about 0.7 V behind
+vdd1. While vdd2 is low the cells load vdd1 heavily, the error amplifier lowers vdd1's pass gate to match, and
+when vdd2 comes up the load drops faster than the gate can follow. vdd1 overshoots by 44 mV and decays over
+about 60 ns, which sets the slow_cold wake (`signoff sim signoff/probiq.toml wake --corner slow_cold`). A faster
+vdd2 ramp (2.2 um start tail) cut it to 32 mV in the first-wake deck but let vdd2 overshoot by 46 mV at
+fast_cold and 120 MHz, so the tail stays at 1.8 um.
+
+**The end of the one-shot kicked both rails.** At fast_cold every wake of the wake bench took 91 to 99 ns,
+whatever the off time before it, because the comparator's tail switched off at the end of the one-shot and
+kicked vset by its input device, which lifted both rails by about 4 mV just when they had settled. The
+comparator now takes vset through a 20 kohm and 0.5 pF filter, and the worst fast_cold wake fell from 98.5 to
+69.6 ns (`signoff sim signoff/probiq.toml wake --corner fast_cold`).
 
 **The wake bench missed its CPU budget.** With 170 ns windows and 0.1 ns steps it took 150.2 CPU seconds at
 typical (`signoff sim signoff/probiq.toml wake --corner typical`). The first window is now 160 ns and the later
