@@ -112,6 +112,25 @@ column are from the schematic unless they say extracted, and name their runs.
        draws.
      - gm_gain (figure cells_with_filter_draws, and the current check in every run), rows dc_gain and
        dc_gain_mismatch.
+   * - V2
+     - Every wake overshot both rails by about 0.5 V, vdd2 ran up to 1.7 V ahead of vdd1 at fast_cold, and the
+       wake ended only when that had settled (87 to 118 ns).
+     - margin on wake, blocks wake_stretch
+     - A latched comparator ends each start amplifier near its set point, a switched Miller capacitor lets the
+       start current set the ramp rate whatever the load, and vdd2 ramps slower than vdd1. In the wake runs of
+       the wake circuits (commit 1b51d00, every corner) each rail overshoots by 44 mV at most (vdd1, slow_cold,
+       180 MHz). Two cases stay open in the design failure notes, vdd2 riding on vdd1 and vdd1 overshooting when
+       vdd2 arrives late. The stretch row is still missed at four corners.
+     - wake, which prints each rail's peak overshoot for every wake, and wake_stretch.
+   * - V3
+     - After a full wake and 20 ns with en low, the rails were only part discharged and the wake took 146 ns at
+       typical and 164 ns at slow_cold.
+     - risks wake
+     - Covered together with V6. The wake bench runs one transient per tuning, a wake from full discharge and
+       then wakes after short off times (10, 20, 30 and 50 ns at 150 MHz, 30 ns at 120 and 180 MHz, where a
+       run showed 30 ns as the slowest gap), and wake_ns is the worst of them. A wake from full discharge is now
+       the slowest at every corner and tuning.
+     - wake at every corner.
    * - V4
      - HD3 was read at the 150 MHz tuning only, while the inverters are least linear at the lowest overdrive
        (-57.6 dBc at 120 MHz and fast_cold against -62.7 dBc at 150 MHz).
@@ -119,6 +138,20 @@ column are from the schematic unless they say extracted, and name their runs.
      - The hd3 bench tunes to 120, 150 and 180 MHz and reports the worst. At typical the 120 MHz tuning is the
        worst (-61.7 dBc against -66.5 and -70.1 dBc).
      - hd3 and hd3_stretch at every corner.
+   * - V5
+     - No bench passed through the turn-off that a gated lane makes after every burst.
+     - coverage
+     - The disabled bench starts enabled, drops en, prints the time until the supply current is under 5 uA
+       (turn_off_ns), and takes disabled_ua after it in the same transient. The discharge device was widened
+       because the first run needed 274 ns.
+     - disabled_current at fast_hot, with turn_off_ns printed.
+   * - V6
+     - The one-shot's delay node recharged through 36 kOhm while en was low, so a gap under about 21 ns gave
+       no start pulse at all.
+     - risks wake (V3)
+     - A PMOS resets the delay node within about 1 ns of en falling. The start amplifier ends on the rail
+       reaching its set point, and the one-shot, now 82 to 123 ns, is only a time-out.
+     - wake with off times of 10, 20, 30 and 50 ns, and bias_startup.
    * - V7
      - Centring the mean net conductance alone was estimated to pass all ten samples with a probability of
        about 0.56, and 1.9 times the matching area does not fit C1 of biquad_lq or C2 of biquad_hq.
