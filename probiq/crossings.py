@@ -82,6 +82,18 @@ def run_names(crossings, benches=BENCHES):
     return [f"{crossing['name']}/{bench}" for crossing in crossings for bench in benches]
 
 
+def extracted_cells(path, bench, crossing):
+    """Cells that the run simulated from an extraction, as its netlist of cells names them.
+
+    signoff's closing line names only the cells it took from schematics, so the run folder beside the log
+    (build/crossings/CROSSING/BENCH/) is read for the rest.
+    """
+    cells = path.with_suffix("") / "spec" / bench / crossing / "cells.spice"
+    if not cells.is_file():
+        return []
+    return re.findall(r"(?m)^\* (\S+), extracted by ", cells.read_text())
+
+
 def read_run(path, bench, crossing):
     """The figures that one `signoff sim` run printed, the netlist it names, or the reason it gave none."""
     try:
@@ -91,6 +103,8 @@ def read_run(path, bench, crossing):
 
     summaries = re.findall(rf"(?m)^{re.escape(bench)} {re.escape(crossing)}: (.*)$", text)
     netlist = "schematic" if re.search(r"(?m)^Not a sign-off\. Schematic of ", text) else None
+    if netlist:
+        netlist = ", ".join([netlist, *(f"{cell} extracted" for cell in extracted_cells(path, bench, crossing))])
     if len(summaries) != 1:
         return Run({}, netlist, f"the log holds {len(summaries)} summary lines for {bench} at {crossing}, not one")
     pairs = [re.fullmatch(r"([A-Za-z_]\w*)=(\S+)", word) for word in summaries[0].split(", ")]
@@ -197,7 +211,7 @@ def render(config, folder, crossings, lines, failures, commit, date, benches=BEN
         "",
         "## Results",
         "",
-        "Every figure is from the schematic, as its netlist column says, and is judged against the specification's "
+        "Every figure is from the schematic, with the cells that its netlist column names extracted, and is judged against the specification's "
         "limit as read from the locked limits that the configuration includes. A limit that holds at other "
         "corners only, or a stretch goal, is shown and does not bind here.",
         "",

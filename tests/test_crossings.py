@@ -151,3 +151,15 @@ def test_missing_configuration_fails(tmp_path):
 def test_bench_without_row_fails(root):
     with pytest.raises(crossings.RecordError, match="no row of the specification reads a figure of noise"):
         crossings.record("probiq.toml", "runs", root, {"noise": ("probiq", "Noise.")})
+
+
+def test_extracted_cells_join_the_netlist_label(tmp_path):
+    log = tmp_path / "ripple.log"
+    log.write_text("ripple hot_low: ripple_db=0.17\nNot a sign-off. Schematic of biquad_lq, vcm_ref; runs in x\n")
+    assert crossings.read_run(log, "ripple", "hot_low").netlist == "schematic"
+    cells = tmp_path / "ripple" / "spec" / "ripple" / "hot_low" / "cells.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* The cells of bench ripple\n* biquad_hq, extracted by the project\n* biquad_hq\n")
+    run = crossings.read_run(log, "ripple", "hot_low")
+    assert run.netlist == "schematic, biquad_hq extracted"
+    assert run.figures == {"ripple_db": "0.17"}
