@@ -27,6 +27,9 @@ STEP = 50e-12
 def netlist(vset1, vset2, signal):
     """biquad_hq with its rails, bias and common-mode reference, driven from the 100 ohm source into the sampler."""
     lines = [*(f".include {ROOT / 'circuits' / name}.sp" for name in SUPPORT),
+             "* The rails' start latches leave the operating point without a unique solution, and the 1 Tohm",
+             "* shunt on every node that the filter's testbench uses lets it converge.",
+             ".option rshunt=1e12",
              "VDDA vdda 0 {vdd}",
              "VEN en_drive 0 DC {vdd}", f"REN en_drive en {testbench.EN_OHMS:g}",
              f"VSET1 vset1_dac 0 DC {vset1:.6g}", f"RSET1 vset1_dac vset1 {testbench.SET_OHMS:g}",

@@ -5,12 +5,16 @@ import numpy as np
 from probiq import filter, measure, ngspice
 
 # Off times of each tuning's record, after a first wake from a full discharge. The full discharge was the
-# slowest wake at every corner and tuning, and 30 ns off was slower than 10 ns at 120 and 180 MHz, so the
-# outer tunings take only that gap and the middle one all four.
-GAPS = {120e6: (30e-9,), 150e6: (10e-9, 20e-9, 30e-9, 50e-9), 180e6: (30e-9,)}
+# slowest wake at every corner and tuning, the wake time grew with the off time at 150 MHz, and 30 ns off was
+# slower than 10 ns at 120 and 180 MHz, so the middle tuning takes the shortest and the longest gap and the outer
+# ones 30 ns.
+GAPS = {120e6: (30e-9,), 150e6: (10e-9, 50e-9), 180e6: (30e-9,)}
 FIRST_WAKE = 20e-9
-FULL_ON = 160e-9     # a wake from full discharge is the slowest
-GAP_ON = 130e-9
+# A wake from full discharge gets as long a window as the wake row allows, because at slow_hot and 180 MHz
+# (vset1 near 2.54 V) it takes 174 ns. The wakes after a gap took 135 ns at most there, and a shorter window
+# keeps the bench near its CPU budget. A wake that has not settled by the end of its window fails the bench.
+FULL_ON = 200e-9
+GAP_ON = 160e-9
 STEP = 0.2e-9
 TAIL = 1e-9
 EDGE_BAND = 0.02

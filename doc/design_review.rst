@@ -127,9 +127,10 @@ column are from the schematic unless they say extracted, and name their runs.
        typical and 164 ns at slow_cold.
      - risks wake
      - Covered together with V6. The wake bench runs one transient per tuning, a wake from full discharge and
-       then wakes after short off times (10, 20, 30 and 50 ns at 150 MHz, 30 ns at 120 and 180 MHz, where a
-       run showed 30 ns as the slowest gap), and wake_ns is the worst of them. A wake from full discharge is now
-       the slowest at every corner and tuning.
+       then wakes after short off times, and wake_ns is the worst of them. Runs with 10, 20, 30 and 50 ns off
+       at 150 MHz showed the wake time growing with the off time, and 30 ns as the slowest gap at 120 and
+       180 MHz, so the bench keeps 10 and 50 ns at 150 MHz and 30 ns at the others. A wake from full discharge
+       is the slowest at every corner and tuning.
      - wake at every corner.
    * - V4
      - HD3 was read at the 150 MHz tuning only, while the inverters are least linear at the lowest overdrive
@@ -151,7 +152,7 @@ column are from the schematic unless they say extracted, and name their runs.
      - risks wake (V3)
      - A PMOS resets the delay node within about 1 ns of en falling. The start amplifier ends on the rail
        reaching its set point, and the one-shot, now 82 to 123 ns, is only a time-out.
-     - wake with off times of 10, 20, 30 and 50 ns, and bias_startup.
+     - wake with off times of 10, 30 and 50 ns, and bias_startup.
    * - V7
      - Centring the mean net conductance alone was estimated to pass all ten samples with a probability of
        about 0.56, and 1.9 times the matching area does not fit C1 of biquad_lq or C2 of biquad_hq.
@@ -161,7 +162,7 @@ column are from the schematic unless they say extracted, and name their runs.
        (biquad_hq unit from 0.125 to 0.154 pF, biquad_lq to 0.63 and 4.70 pF), which centres the typical mean
        near +0.06 % of g with the common-mode inverters and the impedance level unchanged. All ten typical
        samples then held 41.2 to 48.3 dB with biquad_hq on its schematic, but with biquad_hq extracted one
-       sample misses (38.92 dB), because the mean of each sample still moves with its Q errors. The feedthrough
+       sample misses (39.01 dB in the sign-off run), because the mean of each sample still moves with its Q errors. The feedthrough
        capacitors move the mean only about 0.005 % of g per fF, and more matching area overloads C2 (a third
        attempt). The row stays pending with that figure.
      - dc_gain_mismatch (10 samples), dc_gain at every corner. The design failure notes record both attempts.

@@ -97,7 +97,7 @@ every step for the flattest passband from 1 MHz to 0.8 of the edge. It prints th
 bench holds eight cells on rails made by the regulators, each at the DC voltages of its place in the tuned filter,
 and reads each cell's DC gain at the filter's own vset2. The wake bench measures the edge sensitivity to both rails
 and, at each of the 120, 150 and 180 MHz tunings, runs one transient in which en first rises on a fully discharged
-filter and then falls for short off times (10, 20, 30 and 50 ns at 150 MHz, 30 ns at the others). It
+filter and then falls for short off times (10 and 50 ns at 150 MHz, 30 ns at the others). It
 times every wake and prints each rail's peak above its final value, and the row takes the slowest wake. The
 disabled bench starts enabled, drops en, and prints the time until the supply current stays under the
 specification's 5 uA before it takes the disabled current from the same transient. The stability bench breaks

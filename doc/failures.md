@@ -108,8 +108,9 @@ sections sat at Q 0.68 and 2.13 there. Recentring biquad_hq's Q by its unit capa
 0.203 pF unit and puts about 5.9 pF of sqrt(C1 C2) on the section against 4.4 pF now, so 150 MHz would need about
 18 % more g, near 57 mW of the 60 mW allowed at typical, and the 180 MHz edge at slow_hot (201 MHz now) would
 fall to about 180 MHz. The C2 node can't carry the extra gate capacitance, as the plan review expected, so the
-cell was left as it is. dc_gain_mismatch stays pending with its best figure, 38.92 dB in 1 of 10 samples with
-biquad_hq extracted.
+cell was left as it is. dc_gain_mismatch stays pending with its best figure, 39.01 dB in 1 of 10 samples with
+biquad_hq extracted (sample 6 of the sign-off run at commit 9b5add9, after the new start circuits moved the rails'
+draws).
 
 ## Bias generator
 
@@ -161,6 +162,19 @@ noise sweep now runs to twice the edge and the integral is cut at the edge.
 
 **ngspice's meas with `when` on a vector made by `let` returned 0** instead of failing. Every crossing, settling
 time and margin is measured in Python (probiq/measure.py), with its own tests.
+
+**The block bench lost its operating point after the new start circuits.** The first CI run at commit 9b5add9
+voided hq_block at two corners: the rails' start latches leave the operating point with more than one solution,
+and gmin stepping, source stepping and the transient operating point all failed. The block bench now has the same
+1 Tohm shunt on every node as the filter's testbench, and all five corners run (`signoff sim
+signoff/biquad_hq.toml hq_block`).
+
+**The wake windows were too short at slow_hot and 180 MHz.** The larger capacitors of attempt 2 put the 180 MHz
+tuning at slow_hot at vset1 = 2.54 V, where the rail approaches its set point slowly after the comparator trips.
+The same CI run voided the wake bench there, because the wake from full discharge had not settled in its 160 ns
+window. The window of that wake is now 200 ns, the row's own limit, and it measures 173.6 ns (`signoff sim
+signoff/probiq.toml wake --corner slow_hot`). To keep the CPU time near its budget, the 150 MHz tuning now takes
+only the 10 and 50 ns gaps, which were the quickest and slowest of the four.
 
 ## Wake-up
 
