@@ -6,7 +6,8 @@ EDGES = (120e6, 150e6, 180e6)
 TONE = 10e6
 PEAK = 0.1      # 200 mVpp differential
 CYCLES = 3
-STOP = 400e-9
+# three cycles after 40 ns, because the tone starts from the operating point and the filter settles in a few ns
+STOP = 340e-9
 
 
 def main():

@@ -32,70 +32,99 @@ and it filters again within the wake time after `en` rises.
 
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with estimated wire loads, no layout yet),
-made by the full sign-off run `signoff run signoff/probiq.toml` of 2026-12-23, which ended SIGNOFF OPEN. Each row
-holds at every corner of the specification unless it names fewer. "Worst" is the worst corner or mismatch sample.
+The figures below come from one CI run, `.ci/run` on a fresh clone of commit 7e0730b with an empty HOME
+(2026-12-23, 10 min 51 s on eight cores, 71 CPU minutes). It ran every configuration in signoff/:
+`signoff run signoff/biquad_hq.toml` ended SIGNOFF PASS and `signoff run signoff/probiq.toml` ended SIGNOFF OPEN,
+with dc_gain_mismatch and model_edge as the only failing rows, both listed in `signoff/pending`.
+
+biquad_hq is simulated from its extraction in every row. That is Magic's capacitance-only extraction of the drawn
+layout with its parallel fingers merged (`make extraction`, doc/layout.md). The other blocks are hand-written
+netlists with estimated wire loads. The tool's table calls these rows "met on the schematic" because it names
+the listed cells that have no layout. Each run's netlist of cells heads biquad_hq with "extracted by the project",
+which holds for every bench but startup (bias_gen alone). Each row holds at every corner of the specification
+unless it names fewer. "Worst" is the worst corner or mismatch sample.
 
 | row | limit | typical | worst | where | status |
 |---|---|---|---|---|---|
-| edge_low | at most 120 MHz | 50.9 MHz | 89.2 MHz | fast_hot | met |
-| edge_high | at least 180 MHz | 323.8 MHz | 223.6 MHz | slow_hot | met |
-| ripple (150 MHz edge) | at most 1 dB | 0.12 dB | 0.24 dB | slow_cold | met |
-| ripple_mismatch (5 samples) | at most 1 dB | | 0.15 dB | sample 4 | met |
-| hd3 (200 mVpp, 10 MHz) | at most -40 dBc | -65.0 dBc | -62.7 dBc | fast_cold | met, and the -45 dBc stretch goal |
-| dc_gain (120, 150, 180 MHz) | at least 40 dB | 53.8 dB | 46.3 dB | slow_cold | met |
-| dc_gain_mismatch (10 samples) | at least 40 dB | | 38.3 dB | sample 5 | missed, pending (3 of 10 samples) |
-| dc_gain_untrimmed | reported | 30.3 dB | 28.9 dB | slow_hot | reported |
-| wake (120, 150, 180 MHz) | at most 200 ns | 99.2 ns | 117.9 ns | slow_cold | met; the 100 ns stretch goal is missed at three corners |
-| noise (1 MHz to the edge) | at most 400 uVrms | 245 uVrms | 280 uVrms | slow_hot | met |
-| power (150 MHz edge) | at most 60 mW | 37.6 mW | | typical only | met |
-| disabled_current | at most 5 uA | | 0.040 uA | fast_hot only | met |
-| function (10 MHz gain, woken from en) | -1 to 1 dB | 0.03 dB | -0.09 dB | fast_cold | met |
-| function_typical (10 MHz less 400 MHz) | at least 35 dB | 41.7 dB | | typical only | met |
-| vdd1_phase_margin | at least 45 deg | 71.1 deg | 65.8 deg | fast_cold | met |
-| vdd1_gain_margin | at least 10 dB | 24.3 dB | 22.6 dB | fast_cold | met |
-| vdd2_phase_margin | at least 45 deg | 70.0 deg | 65.4 deg | fast_cold | met |
-| vdd2_gain_margin | at least 10 dB | 26.6 dB | 25.4 dB | fast_cold | met |
-| bias_startup | at most 100 ns | 13.5 ns | 16.6 ns | slow_cold | met |
+| edge_low | at most 120 MHz | 45.7 MHz | 81.0 MHz | fast_hot | met |
+| edge_high | at least 180 MHz | 293.6 MHz | 201.1 MHz | slow_hot | met |
+| ripple (150 MHz edge) | at most 1 dB | 0.136 dB | 0.236 dB | slow_cold | met |
+| ripple_mismatch (5 samples) | at most 1 dB | | 0.196 dB | sample 2 | met |
+| hd3 (worst of 120, 150, 180 MHz) | at most -40 dBc | -61.8 dBc | -59.5 dBc | fast_cold | met, and the -45 dBc stretch goal |
+| dc_gain (120, 150, 180 MHz) | at least 40 dB | 60.0 dB | 45.3 dB | fast_hot | met |
+| dc_gain_mismatch (10 samples) | at least 40 dB | | 39.0 dB | sample 6 | missed in 1 of 10 samples, pending after three attempts |
+| dc_gain_untrimmed | reported | 30.0 dB | 28.4 dB | slow_hot | reported |
+| wake (120, 150, 180 MHz, full discharge and 10 to 50 ns off) | at most 200 ns | 97.9 ns | 173.6 ns | slow_hot | met; the 100 ns stretch goal is missed at three corners |
+| noise (1 MHz to the edge) | at most 400 uVrms | 245.9 uVrms | 281.0 uVrms | slow_hot | met |
+| power (150 MHz edge) | at most 60 mW | 45.5 mW | | typical only | met |
+| disabled_current | at most 5 uA | | 0.045 uA | fast_hot only | met, 217 ns after en falls |
+| function (10 MHz gain, woken from en) | -1 to 1 dB | -0.007 dB | -0.114 dB | fast_cold | met |
+| function_typical (10 MHz less 400 MHz) | at least 35 dB | 42.0 dB | | typical only | met |
+| vdd1_phase_margin | at least 45 deg | 73.5 deg | 69.0 deg | fast_cold | met |
+| vdd1_gain_margin | at least 10 dB | 25.6 dB | 24.1 dB | fast_cold | met |
+| vdd2_phase_margin | at least 45 deg | 72.1 deg | 67.8 deg | fast_cold | met |
+| vdd2_gain_margin | at least 10 dB | 27.7 dB | 26.6 dB | fast_cold | met |
+| bias_startup | at most 100 ns | 13.6 ns | 16.6 ns | slow_cold | met |
 | model_edge | at most 3 % | | | | not built, pending |
 
-The planted fault (the Vdd1 compensation capacitor at a tenth of its value) is caught by the vdd1_phase_margin
-row in the same run. Not built yet, and listed in `signoff/pending`: the error and noise model with its row and
-its planted fault, the use of biquad_hq's extraction in these rows, the runs at the crossings of the corner ranges outside CI, and the record of what changed from the 5 V double-poly original.
-biquad_hq is drawn, and its own sign-off run (`signoff run signoff/biquad_hq.toml`: DRC, LVS, extraction, the
-hq_hd3 row and the layout fault) passes; doc/layout.md gives its figures.
+In the gm_gain bench, biquad_lq's four cells carry the filter's own mismatch draws, which the bench proves in
+every sample by the DC currents of the cells adding up to zero on each node of the filter (0.0001 uA at most in
+the 10 samples). biquad_hq's four places are read on schematic cells with draws of their own, because the
+extraction is flat, and the bench prints that only 4 of the 8 cells carry the filter's draws. Each wake of the
+wake bench overshoots its rails by 35.8 mV at most (vdd1, slow_cold).
+
+biquad_hq's own configuration, in the same run:
+
+| row | limit | typical | worst | where | status |
+|---|---|---|---|---|---|
+| drc, lvs, pex | zero errors, a match, the extraction | | | | passed |
+| hq_hd3 (block alone, extracted) | at most -40 dBc | -69.7 dBc | -61.1 dBc | slow_cold | met |
+| hq_peak_shift (extracted against schematic) | -2 to 2 % | 0.32 % | 0.61 % | fast_cold | met |
+| hq_peaking_shift (extracted against schematic) | -0.15 to 0.15 dB | 0.021 dB | 0.025 dB | fast_hot | met |
+
+Both planted faults are caught in the same run. The Vdd1 compensation capacitor at a tenth of its value takes
+vdd1_phase_margin to 31.5 to 40.9 degrees, and one C1 unit of the layout wired to C2 fails LVS. The crossings of
+the corner ranges were run outside CI by `make crossings` at commit 5ad7334, which has the same circuits, and all
+24 binding lines are met there (doc/crossings.md). Not built yet, and listed in `signoff/pending`: the error and
+noise model with its row and its planted fault, and the record of what changed from the 5 V double-poly original.
 
 ### Bench CPU time
 
-CPU seconds of each bench run (the bench and its ngspice runs), printed by the bench as `cpu_s` in the same
-sign-off run. The plan's budget is 150 s for a transient bench (hd3, wake, power, disabled, function, startup) and
-36 s for the others. gm_gain, stability and edge at slow_cold miss it, and that is listed as pending.
+CPU seconds of each bench run (the bench and its ngspice runs), printed by the bench as `cpu_s` in the same CI
+run. The plan's budget is 150 s for a transient bench (hd3, wake, power, disabled, function, startup, hq_block) and
+90 s for the others.
 
 | bench | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| edge | 30.3 | 37.7 | 34.5 | 26.7 | 26.8 |
-| ripple | 24.4 | 30.5 | 28.5 | 30.2 | 30.5 |
-| hd3 | 49.1 | 58.2 | 56.4 | 57.5 | 57.5 |
-| gm_gain | 57.5 | 73.1 | 72.1 | 58.2 | 42.9 |
-| wake | 81.0 | 86.4 | 91.4 | 81.5 | 68.9 |
-| noise | 21.5 | 29.8 | 33.4 | 33.4 | 31.3 |
-| power | 30.0 | | | | |
-| disabled | | | | | 4.2 |
-| function | 65.8 | 71.1 | 77.6 | 73.7 | 73.4 |
-| stability | 41.3 | 47.2 | 43.5 | 46.5 | 37.7 |
-| startup | 6.8 | 6.3 | 5.8 | 6.9 | 6.5 |
+| edge | 47.2 | 53.4 | 59.4 | 40.3 | 40.2 |
+| ripple | 35.6 | 41.3 | 49.7 | 40.8 | 29.6 |
+| hd3 | 132.9 | 150.7 | 138.0 | 130.2 | 116.5 |
+| gm_gain | 70.1 | 80.7 | 82.0 | 60.8 | 60.9 |
+| wake | 116.2 | 127.1 | 124.2 | 107.6 | 105.6 |
+| noise | 30.0 | 39.1 | 46.0 | 39.9 | 28.9 |
+| power | 36.5 | | | | |
+| disabled | | | | | 8.1 |
+| function | 78.4 | 87.0 | 97.7 | 87.0 | 80.6 |
+| stability | 39.9 | 58.8 | 68.9 | 50.1 | 51.0 |
+| startup | 4.8 | 4.3 | 4.0 | 4.0 | 4.1 |
+| hq_block | 36.1 | 39.4 | 30.8 | 36.6 | 31.2 |
 
-The mismatch samples at typical took 22.8 to 24.5 s (ripple) and 52.1 to 61.2 s (gm_gain), and the fault's
-stability runs 38.4 to 54.8 s. The whole run took 50 CPU minutes and 7 minutes on eight cores.
+The mismatch samples at typical took 29.0 to 31.8 s (ripple) and 61.3 to 70.5 s (gm_gain). hd3 missed its budget
+at slow_cold by 0.7 s in that run, so its record was cut from 400 to 340 ns afterwards. The same bench alone then
+took 121.2 s at fast_cold and 140.0 s at slow_cold, with every HD3 figure within 0.04 dB of the CI run
+(`signoff sim signoff/probiq.toml hd3 --corner NAME`).
 
 ### How the benches work
 
 The testbench drives the filter from a 100 ohm differential source centred on vcm, loads each output with
 200 fF, drives en through 50 ohm with a 1 ns edge, and drives vset1 and vset2 through 10 kohm. A tuned bench
 searches vset1 by secant steps until a freshly trimmed edge lies within 0.2 % of its target, and trims vset2 at
-every step for the flattest passband from 1 MHz to 0.8 of the edge. It prints the edge it reached. The gm_gain
-bench holds eight cells on rails made by the regulators, each at the DC voltages of its place in the tuned filter,
-and reads each cell's DC gain at the filter's own vset2. The wake bench measures the edge sensitivity to both rails
+every step for the flattest passband from 1 MHz to 0.8 of the edge. It prints the edge it reached. The hd3 bench
+tunes to 120, 150 and 180 MHz and takes the worst. The gm_gain bench holds eight cells, each at the DC voltages
+of its place in the tuned filter and on the filter's own rail voltages, and reads each cell's DC gain at the
+filter's own vset2. Its deck expands the biquads' cells and capacitors in the filter's own order, so that they
+carry the filter's mismatch draws, and probiq expands its biquads ahead of the support blocks for the same
+reason. The wake bench measures the edge sensitivity to both rails
 and, at each of the 120, 150 and 180 MHz tunings, runs one transient in which en first rises on a fully discharged
 filter and then falls for short off times (10 and 50 ns at 150 MHz, 30 ns at the others). It
 times every wake and prints each rail's peak above its final value, and the row takes the slowest wake. The

@@ -42,9 +42,9 @@ feedthrough capacitors sit over the channel's exit, between the Metal2 rail stra
 ## Building and checking
 
 ```
-make layout                                   # build/layout/biquad_hq.gds, about a second
-signoff extract signoff/biquad_hq.toml biquad_hq   # LVS match and build/extracted/biquad_hq.spice
-make signoff-hq                               # signoff run signoff/biquad_hq.toml: DRC, LVS, extraction, rows, fault
+make layout                                  # build/layout/biquad_hq.gds, about a second
+make extraction                              # Magic's extraction and the merged netlist, a few seconds
+signoff run signoff/biquad_hq.toml           # DRC, LVS, extraction, rows and the layout fault, under a minute
 ```
 
 signoff/biquad_hq.toml lists gm_cell with no layout, because the LVS of biquad_hq needs its subcircuit. Its bench
@@ -71,47 +71,49 @@ difference. The hq_block run took 21 s merged and 70 s finger by finger at typic
 
 ## Results
 
-From `signoff run signoff/biquad_hq.toml -j 2` of 2026-12-23 (SIGNOFF PASS: DRC clean, LVS match, the planted
-fault caught by LVS). The block is extracted and the reference is the schematic at the same set points.
+From the CI run of commit 7e0730b (`signoff run signoff/biquad_hq.toml` inside `.ci/run`, SIGNOFF PASS: DRC
+clean, LVS match, the planted fault caught by LVS). The block is extracted with its fingers merged, and the
+reference is the schematic at the same set points.
 
 | corner | vset2 (V) | HD3 (dBc) | peak, schematic (MHz) | peak, extracted (MHz) | shift (%) | peaking shift (dB) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| typical | 1.8623 | -70.0 | 134.76 | 135.95 | 0.88 | 0.082 | 75.3 |
-| slow_cold | 1.8777 | -61.8 | 100.43 | 100.95 | 0.52 | 0.060 | 81.4 |
-| slow_hot | 1.8656 | -66.6 | 94.69 | 95.19 | 0.53 | 0.065 | 71.1 |
-| fast_cold | 1.8552 | -76.6 | 193.57 | 196.11 | 1.31 | 0.106 | 83.8 |
-| fast_hot | 1.8359 | -78.9 | 161.48 | 163.51 | 1.26 | 0.105 | 67.4 |
+| typical | 1.8667 | -69.69 | 120.22 | 120.61 | 0.32 | 0.021 | 36.1 |
+| slow_cold | 1.8806 | -61.11 | 89.11 | 89.19 | 0.09 | 0.017 | 39.4 |
+| slow_hot | 1.8697 | -65.75 | 84.01 | 84.07 | 0.08 | 0.019 | 30.8 |
+| fast_cold | 1.8602 | -76.75 | 173.75 | 174.81 | 0.61 | 0.022 | 36.6 |
+| fast_hot | 1.8423 | -78.38 | 144.91 | 145.74 | 0.58 | 0.025 | 31.2 |
 
 The limits are -40 dBc for HD3, 2 % for the peak shift and 0.15 dB for the peaking shift. The CPU time is the
-bench's own figure (its ngspice runs included), under the plan's 150 s for a transient bench.
+bench's own figure (its ngspice runs included). Magic's extraction holds 832 fF of wiring capacitance in all.
 
 The extracted block is a little faster than the schematic, because the schematic's transistors use the kit's
-pre-layout parameters (pre_layout=1, wider overlap and fringe capacitance), which the extracted ones drop. In a
-hand run of the same typical deck with pre_layout=0 on every gm_cell transistor, the schematic peaked at
-144.98 MHz. So the drawn wiring pulls the peak 6.2 % below the bare devices, against 7.0 % for the kit's
-pre-layout estimate.
+pre-layout parameters (pre_layout=1, wider overlap and fringe capacitance), which the extracted ones drop. With
+the first 0.125 pF capacitor unit, a hand run of the typical deck with pre_layout=0 on every gm_cell transistor
+peaked 6.2 % above the extraction, against 7.0 % for the kit's pre-layout estimate.
 
 ## The C2 node
 
-Capacitance on each C2 node in the extraction (Magic, capacitance only, every capacitor that touches the net),
-against the schematic's estimate of about 15 fF of wire per side plus the cells' pins:
+Capacitance on each C2 node in Magic's extraction of the present layout (0.154 pF units, every wiring capacitor
+that touches the net, read from build/extracted/magic/biquad_hq.spice), against the schematic's estimate of about
+15 fF of wire per side plus the cells' pins:
 
 | | outp (fF) | outn (fF) |
 |---|---|---|
-| all capacitance on the net | 111.5 | 115.1 |
-| to the other C2 node | 20.4 | 20.4 |
-| to n1p and n1n | 19.8 | 24.7 |
-| to vdd1, vdd2 and vssa | 71.4 | 70.0 |
-| top-level wiring and the edges of the three C2 units | about 21 | about 24 |
+| all wiring capacitance on the net | 113.4 | 117.1 |
+| to the other C2 node | 21.2 | 21.2 |
+| to n1p and n1n | 20.2 | 25.2 |
+| to vdd1, vdd2 and vssa | 72.0 | 70.7 |
 
-The last line comes from the same Magic extraction of the layout with the four gm_cells taken out, so it is the
-part outside the cells, close to the schematic's 15 fF. The other 90 fF or so lie inside G3 (its output drains,
-the gates of inverters 3 to 6 and their Metal1 stripes next to the source stripes) and G4 (its input gates).
-Most of that is drawn by the PCells themselves, and the schematic carries it in the pre-layout device parameters
-rather than as wire, which is why the peak moves up and not down. The first floorplan, with the array left of the
-cells and a feed line under it, had 118.9 and 119.5 fF with 24.5 fF between the two nodes.
+With the first 0.125 pF units the nets carried 111.5 and 115.1 fF, and an extraction of that layout with the four
+gm_cells taken out left about 21 and 24 fF outside the cells (top-level wiring and the edges of the three C2
+units), close to the schematic's 15 fF. The rest, about 90 fF, lies inside G3 (its output drains, the gates of
+inverters 3 to 6 and their Metal1 stripes next to the source stripes) and G4 (its input gates). Most of it is
+drawn by the PCells themselves, and the schematic carries it in the pre-layout device parameters rather than as
+wire, which is why the peak moves up and not down. The first floorplan, with the array left of the cells and a
+feed line under it, had 118.9 and 119.5 fF with 24.5 fF between the two nodes.
 
-## Not done yet
+## In the whole filter
 
-signoff/probiq.toml does not yet simulate the extraction, so the filter's rows are still on the schematic of
-biquad_hq. The crossings of the corner ranges and mismatch were not run on the extracted block.
+Every row of signoff/probiq.toml simulates this extraction. The crossings of the corner ranges ran on it too
+(doc/crossings.md). In the gain bench's mismatch samples, biquad_hq's four places are read on schematic cells
+with draws of their own, because the flat extraction can't be mirrored cell by cell.
