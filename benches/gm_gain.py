@@ -88,12 +88,17 @@ def expansion(text, top="probiq"):
         net = dict(zip(ports, nodes))
         for cell in cells:
             if cell[2] == "gm_cell":
-                places.append(_place(name, cell[1], net, True))
-                number = len(places)
-                lines.append(f"XG{number} ip{number} in{number} op{number} on{number} vdd1 vdd2 0 gm_cell")
+                _add_cell(places, lines, _place(name, cell[1], net, True))
             else:
                 lines.append(f"XD{len(lines) + 1} {' '.join('0' for _ in cell[1])} {cell[2]} {' '.join(cell[3])}".rstrip())
     return places, lines
+
+
+def _add_cell(places, lines, place):
+    """One more cell of the gain deck, on private nodes that its held sources drive."""
+    places.append(place)
+    number = len(places)
+    lines.append(f"XG{number} ip{number} in{number} op{number} on{number} vdd1 vdd2 0 gm_cell")
 
 
 def _place(section, nodes, net, mirrored):
@@ -116,9 +121,7 @@ def independent(text, places, lines, schematic, top="probiq"):
         for item in body:
             cell = instance(item)
             if cell is not None and cell[2] == "gm_cell":
-                places.append(_place(name, cell[1], net, False))
-                number = len(places)
-                lines.append(f"XG{number} ip{number} in{number} op{number} on{number} vdd1 vdd2 0 gm_cell")
+                _add_cell(places, lines, _place(name, cell[1], net, False))
     return places, lines
 
 

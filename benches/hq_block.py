@@ -7,8 +7,13 @@ import numpy as np
 from probiq import filter, measure, ngspice, testbench, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
-# gm_cell for the schematic of biquad_hq; the extracted one is flat
-SUPPORT = ["gm_cell", "rail_pair", "rail_regulator", "error_amp", "bias_gen", "vcm_ref"]
+SUPPORT = [ROOT / "circuits" / f"{name}.sp" for name in ("rail_pair", "rail_regulator", "error_amp", "bias_gen", "vcm_ref")]
+
+# biquad_hq in place of probiq, with the rails, bias and common-mode reference wired as probiq wires them
+BLOCK = ["XBIAS vdda 0 en nbias start bias_gen",
+         "XRAILS vdda 0 en start vset1 vset2 vdd1 vdd2 vdd1 vdd2 nbias rail_pair",
+         "XVCM vdd1 0 vcm vcm_ref",
+         "XDUT inp inn outp outn vdd1 vdd2 0 biquad_hq"]
 
 VSET1 = 1.9             # near a 150 MHz edge at typical
 QUALITY = 2.18
@@ -25,25 +30,8 @@ STEP = 50e-12
 
 
 def netlist(vset1, vset2, signal):
-    """biquad_hq with its rails, bias and common-mode reference, driven from the 100 ohm source into the sampler."""
-    lines = [*(f".include {ROOT / 'circuits' / name}.sp" for name in SUPPORT),
-             "* The rails' start latches leave the operating point without a unique solution, and the 1 Tohm",
-             "* shunt on every node that the filter's testbench uses lets it converge.",
-             ".option rshunt=1e12",
-             "VDDA vdda 0 {vdd}",
-             "VEN en_drive 0 DC {vdd}", f"REN en_drive en {testbench.EN_OHMS:g}",
-             f"VSET1 vset1_dac 0 DC {vset1:.6g}", f"RSET1 vset1_dac vset1 {testbench.SET_OHMS:g}",
-             f"VSET2 vset2_dac 0 DC {vset2:.6g}", f"RSET2 vset2_dac vset2 {testbench.SET_OHMS:g}",
-             "XBIAS vdda 0 en nbias start bias_gen",
-             "XRAILS vdda 0 en start vset1 vset2 vdd1 vdd2 vdd1 vdd2 nbias rail_pair",
-             "XVCM vdd1 0 vcm vcm_ref",
-             "XDUT inp inn outp outn vdd1 vdd2 0 biquad_hq",
-             "* the stage in front centres its output on the inverters' trip point",
-             "ECM cm 0 vcm 0 1",
-             *testbench._source(signal),
-             f"RSP sp inp {testbench.SOURCE_OHMS:g}", f"RSN sn inn {testbench.SOURCE_OHMS:g}",
-             f"CLP outp 0 {testbench.SAMPLER_FARADS:g}", f"CLN outn 0 {testbench.SAMPLER_FARADS:g}"]
-    return "\n".join(lines)
+    """biquad_hq on its own rails, driven from the 100 ohm source into the sampler."""
+    return testbench.netlist(vset1, vset2, signal=signal, dut=BLOCK)
 
 
 class Block:
@@ -84,8 +72,9 @@ class Block:
 
 
 def main():
-    given = ngspice.Session(above=())
-    reference = ngspice.Session(netlist=ROOT / "circuits/biquad_hq.sp", above=())
+    given = ngspice.Session(above=SUPPORT)
+    # gm_cell comes with the schematic of biquad_hq, because the extracted one is flat
+    reference = ngspice.Session(netlist=ROOT / "circuits/biquad_hq.sp", above=[ROOT / "circuits/gm_cell.sp", *SUPPORT])
     target = measure.lowpass_peaking_db(QUALITY)
 
     vset2, (schematic_hz, schematic_db) = Block(reference, "schematic").trim(VSET1, target)

@@ -9,12 +9,13 @@ EN_OHMS = 50
 EDGE_SECONDS = 1e-9
 
 
-def netlist(vset1, vset2, en="high", signal="ac", cell="probiq"):
+def netlist(vset1, vset2, en="high", signal="ac", cell="probiq", dut=None):
     """The testbench around one probiq.
 
     en is "high", "low", a wake time in seconds (en rises then, with a 1 ns edge), or a list of (seconds, high)
     edges whose first entry, at time 0, gives the starting level. signal is "ac" (1 V
-    differential small signal), "none", or a list of (frequency, volts peak differential) tones.
+    differential small signal), "none", or a list of (frequency, volts peak differential) tones. dut, a list of
+    instance lines on the same nets, takes the place of the probiq instance.
     """
     lines = [
         "* A disabled filter floats on leakage alone, and at -20 C its operating point fails without a 1 Tohm",
@@ -27,7 +28,7 @@ def netlist(vset1, vset2, en="high", signal="ac", cell="probiq"):
         f"RSET2 vset2_dac vset2 {SET_OHMS:g}",
         _enable(en),
         f"REN en_drive en {EN_OHMS:g}",
-        f"XDUT vdda 0 en vset1 vset2 inp inn outp outn vcm {cell}",
+        *(dut or [f"XDUT vdda 0 en vset1 vset2 inp inn outp outn vcm {cell}"]),
         "* the stage in front centres its output on vcm",
         "ECM cm 0 vcm 0 1",
         *_source(signal),

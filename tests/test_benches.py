@@ -171,3 +171,12 @@ def test_wake_figures_fail_on_a_wake_that_does_not_settle():
     table["v(xdut.vdd1)"][table["time"] > 190e-9] = 1.5
     with pytest.raises(MeasureError, match="still outside"):
         wake_figures(table, [("full", 20e-9, 200e-9)], Tuned, 450e6, -250e6)
+
+
+def test_a_block_takes_the_place_of_probiq():
+    block = ["XRAILS vdda 0 en start vset1 vset2 vdd1 vdd2 vdd1 vdd2 nbias rail_pair",
+             "XDUT inp inn outp outn vdd1 vdd2 0 biquad_hq"]
+    lines = testbench.netlist(1.9, 1.86, dut=block).split("\n")
+    assert not any(line.endswith(" probiq") for line in lines)
+    assert lines.index(block[0]) + 1 == lines.index(block[1])
+    assert ".option rshunt=1e12" in lines and "CLP outp 0 2e-13" in lines

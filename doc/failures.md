@@ -165,8 +165,8 @@ time and margin is measured in Python (probiq/measure.py), with its own tests.
 
 **The block bench lost its operating point after the new start circuits.** The first CI run at commit 9b5add9
 voided hq_block at two corners: the rails' start latches leave the operating point with more than one solution,
-and gmin stepping, source stepping and the transient operating point all failed. The block bench now has the same
-1 Tohm shunt on every node as the filter's testbench, and all five corners run (`signoff sim
+and gmin stepping, source stepping and the transient operating point all failed. The block bench now builds its deck
+from the filter's testbench, with its 1 Tohm shunt on every node, and all five corners run (`signoff sim
 signoff/biquad_hq.toml hq_block`).
 
 **The wake windows were too short at slow_hot and 180 MHz.** The larger capacitors of attempt 2 put the 180 MHz
