@@ -107,7 +107,8 @@ column are from the schematic unless they say extracted, and name their runs.
      - probiq expands its biquads first, and the gain deck expands the biquads' cells and capacitors in the
        filter's order, read from the netlist. The bench checks that the cells' DC currents add up to zero on
        every node of the filter, which only the filter's own draws give (0.0003 uA at most in the 10 typical
-       samples, against 20 to 37 uA with one draw shifted). A biquad that is not built of gm_cell instances,
+       samples of the gm_gain run at commit adbc2a9, against 20 to 37 uA in samples 1 and 2 of a scratch copy
+       with one draw shifted). A biquad that is not built of gm_cell instances,
        such as an extracted layout, can't be mirrored, and the bench prints how many cells carry the filter's
        draws.
      - gm_gain (figure cells_with_filter_draws, and the current check in every run), rows dc_gain and
@@ -120,7 +121,8 @@ column are from the schematic unless they say extracted, and name their runs.
        start current set the ramp rate whatever the load, and vdd2 ramps slower than vdd1. In the wake runs of
        the wake circuits (commit 1b51d00, every corner) each rail overshoots by 44 mV at most (vdd1, slow_cold,
        180 MHz). Two cases stay open in the design failure notes, vdd2 riding on vdd1 and vdd1 overshooting when
-       vdd2 arrives late. The stretch row is still missed at four corners.
+       vdd2 arrives late. In the CI run of commit 7e0730b, with biquad_hq extracted, the worst overshoot is
+       35.8 mV and the stretch row is still missed at three corners.
      - wake, which prints each rail's peak overshoot for every wake, and wake_stretch.
    * - V3
      - After a full wake and 20 ns with en low, the rails were only part discharged and the wake took 146 ns at
@@ -128,7 +130,7 @@ column are from the schematic unless they say extracted, and name their runs.
      - risks wake
      - Covered together with V6. The wake bench runs one transient per tuning, a wake from full discharge and
        then wakes after short off times, and wake_ns is the worst of them. Runs with 10, 20, 30 and 50 ns off
-       at 150 MHz showed the wake time growing with the off time, and 30 ns as the slowest gap at 120 and
+       at 150 MHz (wake bench at commit 1b51d00, every corner) showed the wake time growing with the off time, and 30 ns as the slowest gap at 120 and
        180 MHz, so the bench keeps 10 and 50 ns at 150 MHz and 30 ns at the others. A wake from full discharge
        is the slowest at every corner and tuning.
      - wake at every corner.
@@ -137,21 +139,23 @@ column are from the schematic unless they say extracted, and name their runs.
        (-57.6 dBc at 120 MHz and fast_cold against -62.7 dBc at 150 MHz).
      - margin
      - The hd3 bench tunes to 120, 150 and 180 MHz and reports the worst. At typical the 120 MHz tuning is the
-       worst (-61.7 dBc against -66.5 and -70.1 dBc).
+       worst (-61.7 dBc against -66.5 and -70.1 dBc, hd3 run on commit adbc2a9 with biquad_hq on its
+       schematic), and in the CI run of commit 7e0730b the worst is -59.5 dBc at 120 MHz and fast_cold.
      - hd3 and hd3_stretch at every corner.
    * - V5
      - No bench passed through the turn-off that a gated lane makes after every burst.
      - coverage
      - The disabled bench starts enabled, drops en, prints the time until the supply current is under 5 uA
        (turn_off_ns), and takes disabled_ua after it in the same transient. The discharge device was widened
-       because the first run needed 274 ns.
+       because the first run at fast_hot needed 274 ns. The CI run of commit 7e0730b gives 217 ns.
      - disabled_current at fast_hot, with turn_off_ns printed.
    * - V6
      - The one-shot's delay node recharged through 36 kOhm while en was low, so a gap under about 21 ns gave
        no start pulse at all.
      - risks wake (V3)
      - A PMOS resets the delay node within about 1 ns of en falling. The start amplifier ends on the rail
-       reaching its set point, and the one-shot, now 82 to 123 ns, is only a time-out.
+       reaching its set point, and the one-shot, now about 80 to 125 ns over the five corners (the start decks
+       of the wake rework), is only a time-out.
      - wake with off times of 10, 30 and 50 ns, and bias_startup.
    * - V7
      - Centring the mean net conductance alone was estimated to pass all ten samples with a probability of
@@ -161,11 +165,11 @@ column are from the schematic unless they say extracted, and name their runs.
        conductance is zero, so the trim left the mean at -0.34 % of g. The capacitor ratios were reset
        (biquad_hq unit from 0.125 to 0.154 pF, biquad_lq to 0.63 and 4.70 pF), which centres the typical mean
        near +0.06 % of g with the common-mode inverters and the impedance level unchanged. All ten typical
-       samples then held 41.2 to 48.3 dB with biquad_hq on its schematic, but with biquad_hq extracted one
-       sample misses (39.01 dB in the sign-off run), because the mean of each sample still moves with its Q errors. The feedthrough
+       samples then held 41.2 to 48.3 dB with biquad_hq on its schematic (gm_gain run at commit adbc2a9), but
+       with biquad_hq extracted one sample misses (39.01 dB in the CI run of commit 7e0730b), because the mean of each sample still moves with its Q errors. The feedthrough
        capacitors move the mean only about 0.005 % of g per fF, and more matching area overloads C2 (a third
        attempt). The row stays pending with that figure.
-     - dc_gain_mismatch (10 samples), dc_gain at every corner. The design failure notes record both attempts.
+     - dc_gain_mismatch (10 samples), dc_gain at every corner. The design failure notes record all three attempts.
    * - V8
      - gm_cell carried four cparasitic wire loads, so the flattened schematic of biquad_hq held sixteen ideal
        elements, which LVS can't match.

@@ -86,7 +86,8 @@ Both planted faults are caught in the same run. The Vdd1 compensation capacitor 
 vdd1_phase_margin to 31.5 to 40.9 degrees, and one C1 unit of the layout wired to C2 fails LVS. The crossings of
 the corner ranges were run outside CI by `make crossings` at commit 5ad7334, which has the same circuits, and all
 24 binding lines are met there (doc/crossings.md). Not built yet, and listed in `signoff/pending`: the error and
-noise model with its row and its planted fault, and the record of what changed from the 5 V double-poly original.
+noise model with its row, its planted fault and its long records, and the datasheet with its record of what
+changed from the 5 V double-poly original.
 
 ### Bench CPU time
 

@@ -79,7 +79,7 @@ is only about 0.005 % per fF, and centring would have needed about 110 fF, twice
 capacitors cancel. They were left at 50 fF.
 
 **Attempt 2: the sections' Q was low at zero net conductance.** A second-order fit to each section's response in
-the tuned filter (typical, 150 MHz, AC runs of the testbench at several vset2) gave Q of 0.609 and 2.148 where the
+the tuned filter (typical, 150 MHz, AC runs of the testbench at several vset2 on commit 557b266) gave Q of 0.609 and 2.148 where the
 cells' net conductance is zero, and 0.615 and 2.202 at the flattest trim. Both sections were short of the Q that the
 trim wants by 1 to 2.5 %, so the trim bought it back with a negative mean conductance (-0.34 % of g). The likely
 cause is less cell capacitance on C1 than the plan estimated, which the fit can't tell apart from other causes.
@@ -89,7 +89,8 @@ capacitors were set for the same Q and section ratio (0.40 to 0.63 pF and 4.17 t
 to +0.06 % of g at 150 MHz, and in the typical 10-sample gm_gain run at commit adbc2a9 every sample held 40 dB
 (41.16 to 48.25 dB, the worst at sample 8 on the positive side, +0.85 % of g). The edge at a given vset1 fell by
 about 10 %, so 150 MHz now takes vset1 = 1.98 V at typical, and edge_high at slow_hot is 200.7 MHz. The corners
-without mismatch give 44.8 dB (fast_hot) to 54.4 dB (slow_hot).
+without mismatch give 44.8 dB (fast_hot) to 54.4 dB (slow_hot). These are edge and gm_gain runs at the other corners
+on commit adbc2a9, with biquad_hq on its schematic.
 
 **With biquad_hq extracted, 1 of 10 samples misses again.** Once the filter simulates the extraction, biquad_hq's
 cells take the extraction's own draws, and the gain deck reads its four places with schematic cells of their own
@@ -98,6 +99,10 @@ draws. In the typical 10-sample gm_gain run at commit 3bb3ef5 the samples give 3
 +0.35 % of g, while the eight cells of one sample spread 0.3 to 0.5 % of g either side of their mean, and g itself
 spreads about 0.7 % from cell to cell. The passband trim pays each sample's Q errors with net conductance, so most
 of the miss comes from the spread of the mean.
+Other trim criteria don't narrow that spread. On the stored trim grids of the same run, a least-squares fit to the
+ideal 0.1 dB response, up to 0.8 of the edge or up to the edge, and the flattest passband up to 0.6 of the edge
+each moved the trimmed vset2 by 0 to 6 mV in the same direction in every sample, which shifts the mean without
+narrowing the spread.
 
 **Attempt 3: more matching area does not fit the nodes.** With the signal inverters at L = 0.6 um and the
 common-mode inverters at L = 1 um (same W/L, 1.8 and 1.6 times the gate area), the typical gm_gain run on the
@@ -159,6 +164,17 @@ steps. Every sample tunes in the later sign-off runs.
 
 **The noise integral stopped short of the edge.** A decade sweep ending at the edge ends one step below it. The
 noise sweep now runs to twice the edge and the integral is cut at the edge.
+
+**The crossing record called the extracted runs schematic.** It took its netlist label from signoff's last line,
+which names only the cells taken from schematics, so the runs of `make crossings` at commit 5ad7334 that simulate
+biquad_hq's extraction were labelled schematic. The record now reads each run's netlist of cells, whose header
+names an extracted cell, and labels those runs "schematic, biquad_hq extracted".
+
+**hd3 missed its CPU budget once it took three tunings.** In the CI run of commit 7e0730b it took 150.7 CPU s at
+slow_cold against the plan's 150 s. Its transient started the tone from the operating point and waited 100 ns
+before the three analysed cycles, while the filter settles within a few ns. The record now starts analysing
+after 40 ns, and the bench took 140.0 s at slow_cold and 121.2 s at fast_cold, with HD3 within 0.04 dB of the
+longer record (`signoff sim signoff/probiq.toml hd3`).
 
 **ngspice's meas with `when` on a vector made by `let` returned 0** instead of failing. Every crossing, settling
 time and margin is measured in Python (probiq/measure.py), with its own tests.
@@ -286,3 +302,15 @@ running straight up to G3 and G4, and the two C2 nodes take the outer buses of t
 inside G3 and G4 by the transistors' own stripes and gates, which the schematic covers with the kit's pre-layout
 device parameters, so the extracted block peaks 0.5 to 1.3 % higher than the schematic at the same set points
 (hq_block in `signoff run signoff/biquad_hq.toml -j 2`).
+
+**The whole filter would not simulate the layout from a listed parent.** With probiq among the listed cells, a
+bench got probiq's whole schematic, so adding biquad_hq's layout key changed nothing (a scratch copy of the
+configuration, ripple bench). signoff/probiq.toml now lists the blocks without probiq, and every deck includes
+circuits/probiq.sp after the cells.
+
+**Magic's extraction simulated four to six times slower.** Magic writes every finger as its own transistor, 400 in
+all against 48 instances in the schematic. The ripple bench took 64.1 s against 10.5 s at typical and the hq_block
+bench about 70 s against 21 s (the scratch copy above, and `signoff sim -D merged= signoff/biquad_hq.toml hq_block`
+at commit 3bb3ef5). `make extraction` now merges parallel fingers into multi-finger devices and both
+configurations simulate that netlist. It moves the typical peak by 0.32 % and the peaking by 0.05 dB against
+the finger-by-finger netlist.

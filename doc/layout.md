@@ -94,7 +94,7 @@ peaked 6.2 % above the extraction, against 7.0 % for the kit's pre-layout estima
 ## The C2 node
 
 Capacitance on each C2 node in Magic's extraction of the present layout (0.154 pF units, every wiring capacitor
-that touches the net, read from build/extracted/magic/biquad_hq.spice), against the schematic's estimate of about
+that touches the net, read from build/extracted/magic/biquad_hq.spice of `make extraction` at commit 7e0730b), against the schematic's estimate of about
 15 fF of wire per side plus the cells' pins:
 
 | | outp (fF) | outn (fF) |
