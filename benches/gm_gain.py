@@ -11,10 +11,10 @@ schematic cells with draws of their own, and the bench prints that they are.
 """
 
 import dataclasses
-import re
 
 from probiq import measure, ngspice
 from probiq.filter import Filter
+from probiq.netlist import instance, subcircuits
 
 EDGES = (120e6, 150e6, 180e6)
 PROBE = 1e3
@@ -30,35 +30,6 @@ class Place:
     inputs: tuple
     outputs: tuple
     mirrored: bool
-
-
-def subcircuits(text):
-    """Ports and body lines of every .subckt in a netlist, by lower-case name."""
-    found = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text):
-        words = match[2].split()
-        ports = [word.lower() for word in words if "=" not in word]
-        body = []
-        for line in match[3].split("\n"):
-            line = line.split(";")[0].strip()
-            if line.startswith("+") and body:
-                body[-1] += " " + line[1:].strip()
-            elif line and not line.startswith("*"):
-                body.append(line)
-        found[match[1].lower()] = (ports, body)
-    return found
-
-
-def instance(line):
-    """(name, nodes, subcircuit, parameters) of an X line, or None for any other line."""
-    words = line.split()
-    if not words[0].lower().startswith("x"):
-        return None
-    plain = [word for word in words[1:] if "=" not in word]
-    parameters = [word for word in words[1:] if "=" in word]
-    if not plain:
-        raise SystemExit(f"unreadable instance: {line}")
-    return words[0].lower(), [node.lower() for node in plain[:-1]], plain[-1].lower(), parameters
 
 
 def expansion(text, top="probiq"):

@@ -165,6 +165,14 @@ class Filter:
                  f"edge {response.edge / 1e6:.3f} MHz, ripple {response.ripple:.3f} dB")
         return response
 
+    def noise(self, tuned):
+        """Differential output noise density (V/sqrt(Hz)) of the tuned filter from .noise, up to twice its edge."""
+        # the default solver: KLU breaks .noise
+        control = [f"noise v(outp,outn) VSP dec 100 1meg {2 * tuned.edge:.6g}", "setplot noise1", "wrdata noise.txt onoise_spectrum"]
+        self.session.run("noise", self.netlist(tuned.vset1, tuned.vset2), "\n".join(control))
+        table = measure.read_table(self.session.path("noise.txt"), ["frequency", "onoise_spectrum"])
+        return table["frequency"], table["onoise_spectrum"]
+
     def transient(self, name, vset1, vset2, stop, vectors, en="high", signal="none", step=100e-12, start=0.0):
         """One transient of the testbench, with the named vectors written to a table and read back."""
         columns = " ".join(vectors)

@@ -1,0 +1,90 @@
+"""The error and noise model against the transistors, at a 150 MHz edge.
+
+The transistor filter is tuned and trimmed first. One gm_cell is then simulated at its rails and common mode (for
+a drawn section, as the extraction holds its transistors), the kit capacitors at the corner, and the model
+predicts the response and the output noise from those parameters and the netlist's capacitors.
+"""
+
+import os
+
+import numpy as np
+
+from model import blocks, capacitors
+from model import filter as model_filter
+from probiq import filter, measure, ngspice, testbench
+
+EDGE = 150e6
+NOISE_LOW = 1e6
+
+
+def kelvin():
+    celsius = os.environ.get("SIGNOFF_TEMP")
+    if celsius is None:
+        raise SystemExit("SIGNOFF_TEMP is not set: run this bench through signoff")
+    return 273.15 + float(celsius)
+
+
+def cells_at(session, tuned, drawn):
+    """The model's cell for each section, a drawn one simulated apart, each kind once."""
+    kinds = {}
+    for section in model_filter.SECTIONS:
+        kind = section in drawn
+        if kind not in kinds:
+            kinds[kind] = blocks.gm_cell(session, tuned.vdd1, tuned.vdd2, tuned.output_cm,
+                                         name="cell_drawn" if kind else "cell", drawn=kind)
+    return {section: kinds[section in drawn] for section in model_filter.SECTIONS}
+
+
+def group_delay_ns(frequency, transfer):
+    return 1e9 * float(model_filter.Prediction(frequency, transfer, np.zeros(len(frequency))).group_delay()[0])
+
+
+def main():
+    session = ngspice.Session()
+    bench = filter.Filter(session)
+    tuned = bench.tune(EDGE)
+    noise_frequency, noise_density = bench.noise(tuned)
+
+    text = session.circuits()
+    drawn = capacitors.drawn_sections(text)
+    cells = cells_at(session, tuned, drawn)
+    found = capacitors.read(text)
+    values = blocks.kit_capacitors(session, capacitors.parts(found))
+    network = model_filter.probiq(cells, capacitors.valued(found, values), testbench.SOURCE_OHMS,
+                                  testbench.SAMPLER_FARADS, kelvin())
+    predicted = model_filter.predict(network, tuned.frequency, testbench.SOURCE_OHMS)
+    noisy = model_filter.predict(network, noise_frequency, testbench.SOURCE_OHMS)
+
+    error = 100 * (predicted.edge - tuned.edge) / tuned.edge
+    noise = measure.band_noise_rms(noise_frequency, noise_density, NOISE_LOW, tuned.edge)
+    model_noise = noisy.noise_rms(NOISE_LOW, tuned.edge)
+    print(f"drawn_sections = {len(drawn)}")
+    print(f"edge_error_pct = {abs(error):.3f}")
+    print(f"edge_error_signed_pct = {error:.3f}")
+    print(f"edge_mhz = {tuned.edge / 1e6:.3f}")
+    print(f"model_edge_mhz = {predicted.edge / 1e6:.3f}")
+    print(f"ripple_db = {tuned.ripple:.4f}")
+    print(f"model_ripple_db = {predicted.ripple:.4f}")
+    print(f"dc_gain_db = {float(tuned.gain_db[0]):.4f}")
+    print(f"model_dc_gain_db = {predicted.dc_gain_db:.4f}")
+    print(f"group_delay_ns = {group_delay_ns(tuned.frequency, tuned.transfer):.4f}")
+    print(f"model_group_delay_ns = {group_delay_ns(predicted.frequency, predicted.transfer):.4f}")
+    print(f"noise_uvrms = {noise * 1e6:.2f}")
+    print(f"model_noise_uvrms = {model_noise * 1e6:.2f}")
+    print(f"noise_error_pct = {100 * (model_noise - noise) / noise:.2f}")
+    for kind, cell in (("", cells["biquad_lq"]), ("drawn_", cells["biquad_hq"] if drawn else None)):
+        if cell is None:
+            continue
+        print(f"cell_{kind}g_ms = {cell.g * 1e3:.4f}")
+        print(f"cell_{kind}go_us = {cell.go * 1e6:.4f}")
+        print(f"cell_{kind}c_in_ff = {cell.c_in * 1e15:.2f}")
+        print(f"cell_{kind}c_out_ff = {cell.c_out * 1e15:.2f}")
+        print(f"cell_{kind}c_forward_ff = {cell.c_forward * 1e15:.2f}")
+        print(f"cell_{kind}c_reverse_ff = {cell.c_reverse * 1e15:.2f}")
+    print(f"vset1_v = {tuned.vset1:.4f}")
+    print(f"vset2_v = {tuned.vset2:.4f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()
