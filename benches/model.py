@@ -5,6 +5,7 @@ a drawn section, as the extraction holds its transistors), the kit capacitors at
 predicts the response and the output noise from those parameters and the netlist's capacitors.
 """
 
+import math
 import os
 
 import numpy as np
@@ -35,6 +36,13 @@ def cells_at(session, tuned, drawn):
     return {section: kinds[section in drawn] for section in model_filter.SECTIONS}
 
 
+def edge_error_pct(model_edge, edge):
+    """Size of the model's edge error against the transistors', in percent."""
+    if not (math.isfinite(model_edge) and math.isfinite(edge) and edge > 0 and model_edge > 0):
+        raise ValueError(f"edges {model_edge} and {edge} Hz can't be compared")
+    return 100 * abs(model_edge - edge) / edge
+
+
 def group_delay_ns(frequency, transfer):
     return 1e9 * float(model_filter.Prediction(frequency, transfer, np.zeros(len(frequency))).group_delay()[0])
 
@@ -55,7 +63,7 @@ def main():
     predicted = model_filter.predict(network, tuned.frequency, testbench.SOURCE_OHMS)
     noisy = model_filter.predict(network, noise_frequency, testbench.SOURCE_OHMS)
 
-    error = 100 * (predicted.edge - tuned.edge) / tuned.edge
+    error = math.copysign(edge_error_pct(predicted.edge, tuned.edge), predicted.edge - tuned.edge)
     noise = measure.band_noise_rms(noise_frequency, noise_density, NOISE_LOW, tuned.edge)
     model_noise = noisy.noise_rms(NOISE_LOW, tuned.edge)
     print(f"drawn_sections = {len(drawn)}")
