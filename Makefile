@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUT := build/layout/biquad_hq.gds
 MERGED := build/extracted/biquad_hq_merged.spice
 
-.PHONY: setup test pytest signoff typical crossings clean layout extraction picture
+.PHONY: setup test pytest signoff typical crossings clean layout extraction picture datasheet
 
 setup: $(VENV)/.done
 
@@ -51,6 +51,13 @@ crossings: setup extraction
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	-signoff sim $(CROSSINGS) $(notdir $*) --corner $(notdir $(@D)) --samples 0 --out build/crossings/$* > $@ 2>&1
+
+# the datasheet's tables from a whole run of signoff/probiq.toml (RUN), naming the commit that it ran (COMMIT)
+RUN ?= build/signoff/probiq
+COMMIT ?= $(shell git describe --always --dirty)
+
+datasheet: setup
+	$(PYTHON) -m probiq.datasheet $(RUN) --commit "$(COMMIT)" --date "$$(date -u -r $(RUN)/spec/values.csv '+%Y-%m-%d')"
 
 # biquad_hq from the kit's PCells, sized from circuits/gm_cell.sp and circuits/biquad_hq.sp
 # it takes a second, so it is always redone

@@ -190,6 +190,7 @@ def main():
         print(f"go_lowest_{label}_pct = {min(shares):.4f}")
         print(f"go_highest_{label}_pct = {max(shares):.4f}")
         print(f"trim_offset_{label}_mv = {(tuned.vset1 - tuned.vset2) * 1e3:.1f}")
+        print(f"vset1_{label}_v = {tuned.vset1:.4f}")
     print(f"kcl_residual_ua = {max(residuals) * 1e6:.4f}")
     print(f"dc_gain_db = {measure.worst(trimmed, 'min'):.2f}")
     print(f"dc_gain_untrimmed_db = {measure.worst(untrimmed, 'min'):.2f}")

@@ -1,0 +1,120 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from probiq import datasheet
+from probiq.datasheet import DatasheetError
+
+ROOT = Path(__file__).parent.parent
+CONFIG = tomllib.loads((ROOT / "signoff/probiq.toml").read_text())
+LIMITS = tomllib.loads((ROOT / "signoff/probiq.limits.toml").read_text())
+CORNERS = [corner["name"] for corner in LIMITS["corner"]]
+
+
+def run_values(reverse=False):
+    """A value for every row at every corner it asks for, and rising mismatch samples (or falling ones)."""
+    lines = ["row,where,value,unit,netlist"]
+    for number, spec in enumerate(LIMITS["spec"]):
+        if spec.get("samples"):
+            samples = list(range(1, spec["samples"] + 1))
+            for sample in (reversed(samples) if reverse else samples):
+                lines.append(f"{spec['name']},typical sample {sample},{10 + sample},x,schematic")
+        else:
+            for corner in spec.get("corners", CORNERS):
+                lines.append(f"{spec['name']},{corner},{number + 0.5},x,schematic")
+    return "\n".join(lines) + "\n"
+
+
+def write_run(folder, values=None):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(values if values is not None else run_values())
+    for number, corner in enumerate(CORNERS):
+        for bench, text in (("gm_gain", "".join(f"vset1_{edge}_v = {1.5 + number / 10 + int(edge) / 1000}\n"
+                                                 f"trim_offset_{edge}_mv = {int(edge) / 5}\n" for edge in datasheet.TUNINGS)),
+                            ("wake", "".join(f"wake_{edge}_ns = {int(edge) / 2 + number}\nvdd1_overshoot_{edge}_full_mv = 12\n"
+                                             for edge in datasheet.TUNINGS) + "vdd2_overshoot_150_off10_mv = 23.3\n"),
+                            ("model", "".join(f"{name} = {index + number / 10}\n"
+                                              for index, (name, _, _) in enumerate(datasheet.MODEL_FIGURES)))):
+            path = folder / "spec" / bench / corner / "command.log"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(f"trim vset1 1.9 V: vset2 1.86 V\n{text}cpu_s = 1.0\n")
+    disabled = folder / "spec" / "disabled" / "fast_hot" / "command.log"
+    disabled.parent.mkdir(parents=True)
+    disabled.write_text("turn_off_ns = 217.12\ndisabled_ua = 0.0454\ncpu_s = 7.9\n")
+    return folder
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_performance_names_every_row_and_the_worst_sample_either_way(tmp_path, reverse):
+    (tmp_path / "values.csv").write_text(run_values(reverse))
+    table = datasheet.performance(datasheet.read_values(tmp_path / "values.csv"), CONFIG, LIMITS)
+    for spec in LIMITS["spec"]:
+        assert f"| {spec['name']} |" in table
+    rows = {line.split(" | ")[0][2:]: line for line in table.splitlines()}
+    assert "| 11 (1 of 10) |" in rows["dc_gain_mismatch"]        # a lower bound: the least is worst
+    assert "| 15 (5 of 5) |" in rows["ripple_mismatch"]          # an upper bound: the greatest is worst
+    assert "model against transistors, extracted biquad_hq" in rows["model_edge"]
+    assert rows["bias_startup"].endswith("| schematic |")
+    assert rows["edge_low"].endswith("| extracted biquad_hq |")
+
+
+def test_a_row_missing_at_a_corner_or_a_sample_fails(tmp_path):
+    text = run_values()
+    missing = "\n".join(line for line in text.splitlines() if not line.startswith("noise,slow_hot,")) + "\n"
+    assert missing != text
+    (tmp_path / "values.csv").write_text(missing)
+    with pytest.raises(DatasheetError, match="noise"):
+        datasheet.performance(datasheet.read_values(tmp_path / "values.csv"), CONFIG, LIMITS)
+    short = "\n".join(line for line in text.splitlines() if "typical sample 10" not in line) + "\n"
+    (tmp_path / "values.csv").write_text(short)
+    with pytest.raises(DatasheetError, match="samples"):
+        datasheet.performance(datasheet.read_values(tmp_path / "values.csv"), CONFIG, LIMITS)
+
+
+@pytest.mark.parametrize("text", ["", "row,where\nnoise,typical\n", "row,where,value,unit\nnoise,typical,lots,uV\n",
+                                  "row,where,value,unit\nnoise,typical,nan,uV\n"])
+def test_garbled_values_fail(tmp_path, text):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(tmp_path / "absent.csv")
+
+
+def test_tuning_wake_and_model_tables_read_each_corner(tmp_path):
+    run = write_run(tmp_path / "run")
+    tuning = datasheet.tuning(run, CORNERS)
+    assert "| typical | 1.620 | 24.0 | 1.650 | 30.0 | 1.680 | 36.0 |" in tuning
+    assert "| fast_hot | 2.020 | 24.0 |" in tuning
+    wake = datasheet.wake(run, CORNERS)
+    assert "| slow_cold | 61.0 | 76.0 | 91.0 | 23.3 |" in wake
+    assert "falls to 0.0454 uA, 217 ns after en falls" in wake
+    model = datasheet.model(run, CORNERS)
+    assert "| slow_hot | 0.20 | 1.20 | 2.20 |" in model
+
+
+def test_a_figure_that_a_bench_did_not_print_fails(tmp_path):
+    run = write_run(tmp_path / "run")
+    log = run / "spec" / "gm_gain" / "slow_hot" / "command.log"
+    log.write_text(log.read_text().replace("vset1_150_v", "vset1_150_volts"))
+    with pytest.raises(DatasheetError, match="vset1_150_v"):
+        datasheet.tuning(run, CORNERS)
+    log.write_text("vset1_150_v = many\n")
+    with pytest.raises(DatasheetError):
+        datasheet.tuning(run, CORNERS)
+    (run / "spec" / "disabled" / "fast_hot" / "command.log").write_text("disabled_ua = 0.05\n")
+    with pytest.raises(DatasheetError, match="turn_off_ns"):
+        datasheet.wake(run, CORNERS)
+    (run / "spec" / "model" / "typical" / "command.log").unlink()
+    with pytest.raises(DatasheetError):
+        datasheet.model(run, CORNERS)
+
+
+def test_blocks_are_replaced_between_their_markers_only():
+    text = "intro\n<!-- begin generated wake -->\nold\n<!-- end generated wake -->\nafter\n"
+    done = datasheet.replace_block(text, "wake", "| new |", "stamp")
+    assert done == "intro\n<!-- begin generated wake -->\nstamp\n\n| new |\n<!-- end generated wake -->\nafter\n"
+    for broken in ("no markers", text + text, text.replace("begin", "start")):
+        with pytest.raises(DatasheetError):
+            datasheet.replace_block(broken, "wake", "x", "stamp")

@@ -314,3 +314,23 @@ bench about 70 s against 21 s (the scratch copy above, and `signoff sim -D merge
 at commit 3bb3ef5). `make extraction` now merges parallel fingers into multi-finger devices and both
 configurations simulate that netlist. It moves the typical peak by 0.32 % and the peaking by 0.05 dB against
 the finger-by-finger netlist.
+
+## Error and noise model
+
+**The model counted the drawn cells' feedthrough capacitors twice.** biquad_hq's extraction is flat, so its cells'
+feedthrough capacitors (eight cap_cmim of 5.8 um) stand among its capacitors, while the model's cell already holds
+them in its Y parameters. The first model read 140.7 MHz against the transistors' 149.85 MHz at typical, with the
+set points of the noise bench's tuning (a scratch script on the decks of `signoff sim signoff/probiq.toml noise
+--corner typical` at commit 2972de5). The reader now takes one set of the cell's own capacitors out of a flat
+section for each of its four cells, and fails if they are not all there.
+
+**The drawn section's transistors carry less capacitance than the schematic's.** With that fixed the model still
+read 144.5 MHz and 0.67 dB of ripple against 149.85 MHz and 0.135 dB. Removing the extraction's wiring
+capacitors made the transistors 3.6 % faster than the schematic section, and the model with the schematic section
+agreed with the transistors within 0.24 %. The cause is the extraction's pre_layout=0: the kit then drops its own
+estimate of overlap and fringe capacitance (lov and cfrw in the thick-oxide parameter file), because the extracted
+wiring stands in for it. One sg13_hv_nmos of 22 um, 0.45 um and four fingers at 0.95 V has 39.5 fF of gate and
+10.9 fF of drain capacitance as a schematic device and 36.2 and 9.1 fF with pre_layout=0 (a deck at typical). The
+model now simulates the drawn section's cell with pre_layout=0 on every transistor (c_in 156 fF and c_out 624 fF
+against 193 and 749 fF), and it fails if an extracted transistor lacks it. The typical edge error is then 0.29 %,
+and 0.27 to 0.33 % at the five corners (`signoff sim signoff/probiq.toml model` at each corner, commit 66511e0).

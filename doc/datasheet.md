@@ -1,0 +1,169 @@
+# PROBIQ datasheet
+
+PROBIQ is a fourth-order 0.1 dB Chebyshev lowpass for the anti-aliasing front of an optical-link receiver lane. It
+is a gm-C filter whose -3 dB edge is programmed from 120 to 180 MHz by one set point, and it drives the lane's
+200 fF sampler directly. It is built on IHP SG13G2 thick-oxide devices with MIM capacitors and runs from one 3.0
+to 3.6 V supply. When the lane is gated off it draws only leakage, and it filters again within 200 ns of `en`.
+
+## How it works
+
+```
+              vset1 ──┐                      vset2 ──┐
+   en ──► bias_gen ──►├─ rail_regulator ─ vdd1       ├─ rail_regulator ─ vdd2
+          (start-up,  │   (error_amp +    │          │   (error_amp +    │
+           fast start)│    PMOS pass)     │          │    PMOS pass)     │
+                      └───────────────────┼──────────┴───────────────────┤
+                                          ▼ vdd1                         ▼ vdd2
+  inp/inn ──► biquad_lq (Q 0.62) ──► biquad_hq (Q 2.18) ──► outp/outn ──► 200 fF sampler
+              4 x gm_cell + MIM           4 x gm_cell + MIM
+  vcm ◄── vcm_ref (replica inverter on vdd1)
+```
+
+The filter is a cascade of two biquads, the low-Q section first. Both are biquad #1 of the thesis "A Programmable
+BiCMOS Transconductance-Capacitor Filter for High Frequencies" (Chapter 2.3.2): gm1 charges C1 from the input, gm2
+damps C1, gm3 charges C2 from C1 and gm4 feeds C2 back. With all four transconductances equal to g, each section
+has w0 = g / sqrt(C1 C2), Q = sqrt(C1 / C2) and unity DC gain, so one rail that moves every g together moves the
+whole response along the frequency axis and the capacitor ratios alone hold its shape. At a 150 MHz edge the
+sections sit at 97.6 MHz (Q 0.62) and 142.6 MHz (Q 2.18).
+
+Every transconductor is the same gm_cell, Nauta's six-inverter cell. Inverters 1 and 2 carry the signal from
+vdd1, so g follows vdd1. Inverters 3 and 6 are cross-coupled on vdd1 and inverters 4 and 5 are self-connected on
+vdd2, and their difference cancels the cell's output conductance. vdd2 trims that cancellation, and with it each
+integrator's DC gain and the sections' damping. The cell has no internal node, so its own poles lie in the GHz
+range. Two small cross-coupled MIM capacitors cancel the signal inverters' gate-drain feedthrough (thesis, Chapter
+3.1.2).
+
+Each rail comes from a regulator with a folded-cascode error amplifier and a PMOS pass device. It is a unity-gain
+follower of its set point, started by the bias generator's one-shot on `en`. vcm_ref is a replica inverter on
+vdd1 whose output is the cells' trip point, and the stage in front of PROBIQ centres its output on it.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdda, vssa | supply | 3.0 to 3.6 V | the only supply |
+| en | input | 3.3 V CMOS | high: filter on. Low: rails and bias off, leakage only |
+| vset1 | input | 1.45 to 2.9 V, high impedance | vdd1 set point, which sets the edge |
+| vset2 | input | 1.25 V to vset1, high impedance | vdd2 set point, the DC-gain trim for each vset1 |
+| inp, inn | input | common mode at vcm ±100 mV | 200 mVpp differential nominal, DC coupled |
+| outp, outn | output | common mode near vdd1 / 2 | drive the 200 fF sampler directly, with no buffer |
+| vcm | output | about vdd1 / 2 | input common-mode reference for the stage in front, high impedance |
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| supply vdda | 3.0 to 3.6 V |
+| temperature | -20 to 85 C |
+| source | 100 ohm differential, centred on vcm |
+| load | 200 fF from each output to ground |
+| signal | 200 mVpp differential nominal |
+| set point sources | the lane's DAC, modelled as 10 kohm in series |
+
+The benches take five corners of process, supply and temperature, with the kit's resistor and capacitor corners
+following the process (wcs at ss, bcs at ff).
+
+| corner | process | vdda | temperature |
+|---|---|---|---|
+| typical | tt | 3.3 V | 27 C |
+| slow_cold | ss | 3.0 V | -20 C |
+| slow_hot | ss | 3.0 V | 85 C |
+| fast_cold | ff | 3.6 V | -20 C |
+| fast_hot | ff | 3.6 V | 85 C |
+
+## Tuning
+
+vset1 sets the edge. Raising it raises g, roughly in proportion to the inverters' overdrive, by about 200 MHz per
+volt at typical. vset2 must then be trimmed at that vset1, because the cancellation of the output conductance
+depends on both rails (thesis, Chapter 3.2). The trim is the vset2 that gives the flattest passband from 1 MHz to 0.8 of the edge, and
+it lies a few tens of millivolts below vset1. A held offset does not work across the range, so the lane trims
+vset2 again at every vset1 that it uses. Our benches do the same: a secant search on vset1 with a fresh trim at
+every step, which stops when the edge is within 0.2 % of its target.
+
+The table gives the set points at the three main tunings at each corner, from the gain bench's tunings.
+
+<!-- begin generated tuning -->
+<!-- end generated tuning -->
+
+## Power gating
+
+With `en` low every bias branch is off, both pass gates sit at vdda and both rails are pulled to vssa. When `en`
+rises, the bias generator's one-shot charges the bias and pass-gate nodes near their operating points. A start
+amplifier in each regulator then ramps its rail until a latched comparator trips, 40 to 90 mV below the set point
+(schematic, first wake), and the regulator settles the rail from there. vdd2 is made to follow vdd1 rather than lead it, because a vdd2 far above its trim makes the net output
+conductance strongly negative. The wake ends when the edge, computed from both rails and their measured
+sensitivities, is within 2 % of its final value and the output common mode within 20 mV.
+
+The wake bench wakes the filter from a full discharge and after 10, 30 and 50 ns off, at 120, 150 and 180 MHz. The
+table gives the longest wake at each tuning and the largest rail overshoot over all of them.
+
+<!-- begin generated wake -->
+<!-- end generated wake -->
+
+## Performance
+
+Every row of the specification at every corner, from the last whole sign-off run. The "from" column says where the
+figure comes from: the transistors with biquad_hq simulated from its extraction (Magic's capacitance-only
+extraction of the drawn layout, with its parallel fingers merged), the transistors as schematics, or the error and
+noise model. The sign-off tool's own table calls all of them "schematic", because it names the listed cells that
+have no layout. Mismatch rows give the worst of their fixed-seed samples at typical.
+
+<!-- begin generated performance -->
+<!-- end generated performance -->
+
+Two figures are not met. The transconductor DC gain under mismatch misses 40 dB in one of ten samples at typical.
+Three recorded attempts did not close it, and the cause and the best figure are in "Design failures" (DC gain
+under mismatch). The 100 ns wake is a stretch goal and is missed at the slow corners and fast_hot.
+
+## Error and noise model
+
+The model (model/, Python with numpy and scipy) holds each gm_cell as a differential two-port: g, net output
+conductance, input, output, forward and reverse capacitance and an output noise current density. It takes these
+from AC and .noise runs of one gm_cell at the tuned filter's rails and common mode, in the same run and at the
+same corner. For biquad_hq it simulates the cell as the extraction holds its transistors, with the kit's
+pre-layout estimate of overlap and fringe capacitance off. Each section is the nodal equations of its four cells
+and every capacitor on its nets, read from the netlist that the transistors simulate (the MIM arrays and wire
+loads of biquad_lq, and every capacitor of biquad_hq's extraction), with the 100 ohm source and the 200 fF
+sampler. It predicts the response (edge, ripple, DC gain, group delay) and the output noise spectrum.
+
+The model bench tunes the transistor filter to 150 MHz and compares the model at those rails. Its edge error is
+the model_edge row (at most 3 %), and its noise error, over the same band, is reported beside it.
+
+<!-- begin generated model -->
+<!-- end generated model -->
+
+The model sees the cell and the capacitors but takes the wiring of the cells from the thesis's biquad, so a cell
+wired to the wrong node in a netlist shows up as a model error. The planted fault of the model does exactly that: in
+biquad_lq the damping cell's negative input is left on the section's input. The filter still tunes to 150 MHz,
+with 5.2 dB of ripple, and the model misses its edge by 13.5 % at typical (`signoff sim signoff/probiq.toml model
+--corner typical` on the patched copy, commit 66511e0).
+
+The long records too slow for sign-off run on the model, with its parameters from block simulations: the edge
+against vset1 at every corner, the response over the tuning range and a 100-sample mismatch record of the worst
+cell's DC gain and the ripple. They are in "Model records" (doc/model_records.md).
+
+## Layout
+
+biquad_hq is the drawn block: a 5 x 5 common-centroid MIM array inside a ring of dummies under four gm_cells whose
+inverter pairs are interdigitated with end dummies. The layout is described in doc/layout.md.
+
+![biquad_hq layout](biquad_hq_layout.png)
+
+## Changes from the 5 V double-poly original
+
+PROBIQ keeps the original's filter: Nauta's inverter transconductor with its common-mode inverters and
+negative-conductance DC-gain enhancement, two biquad #1 sections in a fourth-order Chebyshev cascade, and tuning
+by the inverters' supply. Everything around it changed, mostly because the process and the supply did.
+
+| item | original (thesis) | PROBIQ | why |
+|---|---|---|---|
+| process | 2 um double-metal, double-poly n-well BiCMOS (Chapter 4.3) | IHP SG13G2 | the receiver lane's process |
+| supply | 5 V master supply for both tunable rails (Chapter 3.2) | 3.0 to 3.6 V | the lane's supply |
+| devices | 2 um minimum-length CMOS, sized in Table 1 (Chapter 3.1.1) | sg13_hv thick-oxide, L 0.45 um for the signal inverters and 0.8 um for the common-mode inverters | the 1.2 V core devices can't keep an inverter pair conducting from a rail below 1.08 V when slow and cold, and the longer common-mode inverters match better |
+| transconductance | 687 uA/V per cell at vdd1 = 3.9 V (Chapter 4.1) | 3.74 to 4.19 mS per cell at the 150 MHz tuning over the five corners (model bench, commit 66511e0) | noise: the 400 uVrms limit up to a 150 MHz edge sets g, and the capacitors scale with it (about 9.5 pF per side on biquad_hq's C1) |
+| capacitors | double-poly, parasitics 14 to 54 % of each node, no dummy cells (Chapter 4.1, Table 4) | cap_cmim units in a common-centroid array, the parasitics simulated and counted in the sizes | the kit's linear capacitor, and matching for Q |
+| feedthrough | not compensated, which the thesis names as the cause of its passband error (Chapter 4.2) | cross-coupled 50 fF capacitors equal to the gate-drain capacitance (Chapter 3.1.2) | a flat passband and a trim near zero net conductance |
+| rails | an op-amp with a bipolar follower, vdd1 from 3.0 to 4.2 V (Chapters 3.2 and 4.2) | a folded-cascode error amplifier with a PMOS pass device, vdd1 from 1.45 to 2.9 V | 100 mV of dropout from 3.0 V, a loop stable with the whole filter as load, and power gating |
+| tuning range | 39 to 61 MHz, with a 50 MHz passband edge (Chapter 4.2) | 120 to 180 MHz -3 dB edge at every corner | the lane's data rates |
+| DC-gain trim | vdd2 assumed to come from an automatic tuning loop (Chapter 4.2) | vset2 trimmed by the lane for each vset1 | the on-chip master-slave loop is later work |
+| wake | none: the filter is always on | en with a fast-start bias and start amplifiers, 200 ns wake | lanes are power-gated between bursts |
