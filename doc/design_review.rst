@@ -184,5 +184,8 @@ column are from the schematic unless they say extracted, and name their runs.
      - risks dc_gain rows and the model fault
      - The project's own rows hq_peak_shift (2 %) and hq_peaking_shift (0.15 dB) hold the extracted block's
        peak against the schematic's at the same set points. hq_block takes its rails from rail_pair. probiq
-       expands its biquads first. The model fault is to patch biquad_lq, which stays schematic.
-     - hq_peak_shift and hq_peaking_shift at every corner, and the current check of the gain bench.
+       expands its biquads first. The model fault patches biquad_lq, which stays schematic: its damping cell's
+       negative input is left on the section's input. The filter still tunes to 150 MHz at every corner, and
+       model_edge reads 12.7 to 15.1 % (`signoff run signoff/probiq.toml --only faults` at commit 05cfec0).
+     - hq_peak_shift and hq_peaking_shift at every corner, the current check of the gain bench, and the model
+       fault against model_edge.

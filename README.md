@@ -131,7 +131,10 @@ filter and then falls for short off times (10 and 50 ns at 150 MHz, 30 ns at the
 times every wake and prints each rail's peak above its final value, and the row takes the slowest wake. The
 disabled bench starts enabled, drops en, and prints the time until the supply current stays under the
 specification's 5 uA before it takes the disabled current from the same transient. The stability bench breaks
-each regulator loop at its sense input, with the whole filter tuned to 120 and 180 MHz as load.
+each regulator loop at its sense input, with the whole filter tuned to 120 and 180 MHz as load. The model bench
+tunes the filter to 150 MHz, simulates one gm_cell at those rails and common mode (and once more as the extraction
+holds biquad_hq's transistors) and the kit capacitors at the corner, and compares the error and noise model's
+edge and noise with the transistors' (doc/datasheet.md, Error and noise model).
 
 ## Running it
 
@@ -145,6 +148,7 @@ make layout     # build/layout/biquad_hq.gds from the kit's PCells
 make picture    # doc/biquad_hq_layout.png from that GDS
 make crossings  # each block's shortest bench at the crossings of the corner ranges, into doc/crossings.md
 make test       # the unit tests, then every configuration in signoff/, whole
+make datasheet  # the datasheet's tables from the last whole run of signoff/probiq.toml
 ```
 
 `make` sets up a virtual environment in build/venv with numpy, scipy, matplotlib and pytest on the first call.
@@ -158,9 +162,10 @@ designing with `signoff sim signoff/probiq.toml BENCH --corner typical` (with bu
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block |
 | benches/ | one command bench per bench name of the specification |
-| probiq/ | testbench, trim and tuning search, ngspice runner and the measurements |
+| probiq/ | testbench, trim and tuning search, ngspice runner, netlist reader, the measurements and the datasheet's tables |
+| model/ | the error and noise model: the cell's two-port, the filter's nodal equations, the netlist's capacitors and the block simulations |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, which CI does not run |
 | tests/ | unit tests of the measurements and searches, their inputs, and the planted faults |
 | layout/ | the KLayout script that draws biquad_hq, and the one that pictures it |
-| doc/ | the plan review table, the design failures, the layout of biquad_hq and the generated record of the crossing runs |
+| doc/ | the datasheet, the plan review table, the design failures, the layout of biquad_hq and the generated records |

@@ -136,7 +136,7 @@ The model sees the cell and the capacitors but takes the wiring of the cells fro
 wired to the wrong node in a netlist shows up as a model error. The planted fault of the model does exactly that: in
 biquad_lq the damping cell's negative input is left on the section's input. The filter still tunes to 150 MHz,
 with 5.2 dB of ripple, and the model misses its edge by 13.5 % at typical (`signoff sim signoff/probiq.toml model
---corner typical` on the patched copy, commit 66511e0).
+--corner typical` on the patched copy, commit 66511e0; 12.7 to 15.1 % over the five corners in `signoff run signoff/probiq.toml --only faults` at commit 05cfec0).
 
 The long records too slow for sign-off run on the model, with its parameters from block simulations: the edge
 against vset1 at every corner, the response over the tuning range and a 100-sample mismatch record of the worst
