@@ -13,7 +13,7 @@ from .filter import SECTIONS
 
 GROUND = {"0", "gnd", "vssa", "vdda", "vdd1", "vdd2"}
 KIT_CAPACITORS = ("cap_cmim", "cparasitic")
-DEVICES = ("gm_cell", "sg13_hv_nmos", "sg13_hv_pmos")     # held in the model as cells
+TRANSISTORS = ("sg13_hv_nmos", "sg13_hv_pmos")
 TOP = "probiq"
 CELLS = 4                                                  # in each section
 TOP_NETS = {"inp": ("in", 1), "inn": ("in", -1), "midp": ("mid", 1), "midn": ("mid", -1),
@@ -45,16 +45,6 @@ def _local_nets(section):
             "outp": (output, 1), "outn": (output, -1)}
 
 
-def _terminal(node, nets, where, strict):
-    if node in GROUND:
-        return None, True
-    if node in nets:
-        return nets[node], True
-    if strict:
-        raise NetlistError(f"{where}: net {node} is neither a filter net nor a rail")
-    return None, False
-
-
 def read(text):
     """Every capacitor on the filter's nets: both sections whole, and the top level's loads on its filter nets.
 
@@ -62,22 +52,17 @@ def read(text):
     model holds them in the cell, so one set for each of the four cells is taken out again.
     """
     circuits = subcircuits(text)
-    if "gm_cell" not in circuits:
-        raise NetlistError("the netlist has no .subckt gm_cell")
-    own = _section("gm_cell", circuits["gm_cell"][1], {}, strict=False, nets_known=False)
+    if "gm_cell" not in circuits or TOP not in circuits:
+        raise NetlistError(f"the netlist lacks .subckt gm_cell or {TOP}")
+    own = [part for _, _, part, _ in _elements("gm_cell", circuits["gm_cell"][1], strict=False) if part]
+    drawn = drawn_sections(text)
     found = []
     for section in SECTIONS:
-        if section not in circuits:
-            raise NetlistError(f"the netlist has no .subckt {section}")
-        body = circuits[section][1]
-        capacitors = _section(section, body, _local_nets(section), strict=True)
-        if section in drawn_sections(text):
-            capacitors = _without(capacitors, [capacitor.part for capacitor in own] * CELLS, section)
+        capacitors = _on_nets(section, circuits[section][1], _local_nets(section), strict=True)
+        if section in drawn:
+            capacitors = _without(capacitors, own * CELLS, section)
         found += capacitors
-    if TOP not in circuits:
-        raise NetlistError(f"the netlist has no .subckt {TOP}")
-    found += _section(TOP, circuits[TOP][1], TOP_NETS, strict=False)
-    return found
+    return found + _on_nets(TOP, circuits[TOP][1], TOP_NETS, strict=False)
 
 
 def drawn_sections(text):
@@ -90,14 +75,12 @@ def drawn_sections(text):
     for section in SECTIONS:
         if section not in circuits:
             raise NetlistError(f"the netlist has no .subckt {section}")
-        body = circuits[section][1]
-        if any((instance(line) or (0, 0, None))[2] == "gm_cell" for line in body):
+        devices = [found for found in map(instance, circuits[section][1]) if found]
+        if any(device == "gm_cell" for _, _, device, _ in devices):
             continue
-        for line in body:
-            found_instance = instance(line)
-            if found_instance and found_instance[2] in DEVICES[1:]:
-                if parameters(found_instance[3]).get("pre_layout") != "0":
-                    raise NetlistError(f"{section} is flat but a transistor lacks pre_layout=0: {line}")
+        for name, _, device, settings in devices:
+            if device in TRANSISTORS and parameters(settings).get("pre_layout") != "0":
+                raise NetlistError(f"{section} is flat but its transistor {name} lacks pre_layout=0")
         found.add(section)
     return found
 
@@ -113,8 +96,9 @@ def _without(capacitors, parts, section):
     return left
 
 
-def _section(section, body, nets, strict, nets_known=True):
-    found = []
+def _elements(section, body, strict):
+    """(name, nodes, part, farads) of every capacitor in a subcircuit's body. Cells and transistors are passed
+    over, and with strict any other element fails."""
     for line in body:
         where = f"{section}: {line}"
         kind = line[0].lower()
@@ -122,34 +106,40 @@ def _section(section, body, nets, strict, nets_known=True):
             words = line.split()
             if len(words) < 4:
                 raise NetlistError(f"{where}: unreadable capacitor")
-            nodes, farads, part = [word.lower() for word in words[1:3]], number(words[3]), None
+            yield words[0].lower(), [word.lower() for word in words[1:3]], None, number(words[3])
         elif kind == "x":
             name, nodes, device, settings = instance(line)
-            if device in DEVICES or device in SECTIONS:
-                continue
-            if device not in KIT_CAPACITORS:
-                if strict:
-                    raise NetlistError(f"{where}: the model knows no {device}")
-                continue
-            if len(nodes) != 2:
-                raise NetlistError(f"{where}: a capacitor has two nets")
-            farads, part = None, Part(device, tuple(sorted(parameters(settings).items())))
+            if device in KIT_CAPACITORS:
+                if len(nodes) != 2:
+                    raise NetlistError(f"{where}: a capacitor has two nets")
+                yield name, nodes, Part(device, tuple(sorted(parameters(settings).items()))), None
+            elif strict and device not in ("gm_cell", *TRANSISTORS):
+                raise NetlistError(f"{where}: the model knows no {device}")
         elif strict:
             raise NetlistError(f"{where}: the model knows no such element")
-        else:
+
+
+def _on_nets(section, body, nets, strict):
+    """The capacitors of a subcircuit with a filter net on at least one end. With strict, every net must be a
+    filter net or a rail; without, a capacitor between other nets is passed over."""
+    found = []
+    for name, nodes, part, farads in _elements(section, body, strict):
+        ends = []
+        for node in nodes:
+            if node in GROUND:
+                ends.append(None)
+            elif node in nets:
+                ends.append(nets[node])
+            elif strict:
+                raise NetlistError(f"{section}.{name}: net {node} is neither a filter net nor a rail")
+            else:
+                ends.append(node)
+        terminals = [end for end in ends if end is None or isinstance(end, tuple)]
+        if all(end is None or isinstance(end, str) for end in ends):
             continue
-        if not nets_known:
-            found.append(Capacitor(f"{section}.{line.split()[0].lower()}", None, None, part, farads))
-            continue
-        ends = [_terminal(node, nets, where, strict) for node in nodes]
-        known = [terminal for terminal, known in ends if known]
-        if len(known) < 2:
-            if any(terminal is not None for terminal in known):
-                raise NetlistError(f"{where}: a filter net is joined to a net that the model does not know")
-            continue
-        if all(terminal is None for terminal in known):
-            continue
-        found.append(Capacitor(f"{section}.{line.split()[0].lower()}", ends[0][0], ends[1][0], part, farads))
+        if len(terminals) < 2:
+            raise NetlistError(f"{section}.{name}: a filter net is joined to a net that the model does not know")
+        found.append(Capacitor(f"{section}.{name}", ends[0], ends[1], part, farads))
     return found
 
 
