@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUT := build/layout/biquad_hq.gds
 MERGED := build/extracted/biquad_hq_merged.spice
 
-.PHONY: setup test pytest signoff typical crossings clean layout extraction picture
+.PHONY: setup test pytest signoff typical crossings plots clean layout extraction picture
 
 setup: $(VENV)/.done
 
@@ -51,6 +51,22 @@ crossings: setup extraction
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	-signoff sim $(CROSSINGS) $(notdir $*) --corner $(notdir $(@D)) --samples 0 --out build/crossings/$* > $@ 2>&1
+
+# the datasheet's plots: one run each at typical, two at a time, then the PNGs and doc/plots.md; a failed run
+# fails the target before anything is drawn
+PLOTS := plots/probiq.toml
+PLOT_RUNS := response wake noise
+
+plots: setup extraction
+	rm -rf build/plots && mkdir -p build/plots
+	date -u '+%Y-%m-%d %H:%M UTC' > build/plots/started
+	$(MAKE) --no-print-directory -k -j2 $(PLOT_RUNS:%=build/plots/%.log)
+	$(PYTHON) -m plots.draw build/plots --commit "$$(git describe --always --dirty)" \
+		--date "$$(cat build/plots/started)" --output doc
+
+build/plots/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(PLOTS) plot_$* --corner typical --samples 0 --out build/plots/$* > $@ 2>&1 || { tail -n 20 $@; exit 1; }
 
 # biquad_hq from the kit's PCells, sized from circuits/gm_cell.sp and circuits/biquad_hq.sp
 # it takes a second, so it is always redone

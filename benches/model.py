@@ -35,6 +35,18 @@ def cells_at(session, tuned, drawn):
     return {section: kinds[section in drawn] for section in model_filter.SECTIONS}
 
 
+def model_of(session, tuned):
+    """The model's network of the tuned filter from this session's block simulations, its cells and the drawn sections."""
+    text = session.circuits()
+    drawn = capacitors.drawn_sections(text)
+    cells = cells_at(session, tuned, drawn)
+    found = capacitors.read(text)
+    values = blocks.kit_capacitors(session, capacitors.parts(found))
+    network = model_filter.probiq(cells, capacitors.valued(found, values), testbench.SOURCE_OHMS,
+                                  testbench.SAMPLER_FARADS, kelvin())
+    return network, cells, drawn
+
+
 def group_delay_ns(frequency, transfer):
     return 1e9 * float(model_filter.Prediction(frequency, transfer, np.zeros(len(frequency))).group_delay()[0])
 
@@ -45,13 +57,7 @@ def main():
     tuned = bench.tune(EDGE)
     noise_frequency, noise_density = bench.noise(tuned)
 
-    text = session.circuits()
-    drawn = capacitors.drawn_sections(text)
-    cells = cells_at(session, tuned, drawn)
-    found = capacitors.read(text)
-    values = blocks.kit_capacitors(session, capacitors.parts(found))
-    network = model_filter.probiq(cells, capacitors.valued(found, values), testbench.SOURCE_OHMS,
-                                  testbench.SAMPLER_FARADS, kelvin())
+    network, cells, drawn = model_of(session, tuned)
     predicted = model_filter.predict(network, tuned.frequency, testbench.SOURCE_OHMS)
     noisy = model_filter.predict(network, noise_frequency, testbench.SOURCE_OHMS)
 

@@ -144,6 +144,7 @@ make typical    # every bench once at the typical corner, printing its rows
 make layout     # build/layout/biquad_hq.gds from the kit's PCells
 make picture    # doc/biquad_hq_layout.png from that GDS
 make crossings  # each block's shortest bench at the crossings of the corner ranges, into doc/crossings.md
+make plots      # the datasheet's plots from transistor runs at typical, into doc/*.png and doc/plots.md
 make test       # the unit tests, then every configuration in signoff/, whole
 ```
 
@@ -161,6 +162,7 @@ designing with `signoff sim signoff/probiq.toml BENCH --corner typical` (with bu
 | probiq/ | testbench, trim and tuning search, ngspice runner and the measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, which CI does not run |
+| plots/ | the configuration of the plot runs, which CI does not run, and the script that draws them |
 | tests/ | unit tests of the measurements and searches, their inputs, and the planted faults |
 | layout/ | the KLayout script that draws biquad_hq, and the one that pictures it |
-| doc/ | the plan review table, the design failures, the layout of biquad_hq and the generated record of the crossing runs |
+| doc/ | the plan review table, the design failures, the layout of biquad_hq, and the generated records of the crossing runs and the plots |
