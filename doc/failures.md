@@ -275,6 +275,13 @@ about 60 ns, which sets the slow_cold wake (`signoff sim signoff/probiq.toml wak
 vdd2 ramp (2.2 um start tail) cut it to 32 mV in the first-wake deck but let vdd2 overshoot by 46 mV at
 fast_cold and 120 MHz, so the tail stays at 1.8 um.
 
+**The rails dip below ground as the wake begins (open).** In the plot run of the wake at typical and 150 MHz
+(`make plots` at commit e8f07e1, biquad_hq extracted), vdd1 falls to -0.138 V about 7 ns after en rises, vdd2 to
+-0.117 V at about 17 ns and the output common mode to -0.054 V, before the start ramps lift them. That is well
+short of forward-biasing a junction at 27 C, and the wake still ends in 97.7 ns, but the cause (most likely the
+pull-down and the pass gate coupling through the rails' decoupling as en switches) has not been traced, and no
+bench bounds it.
+
 **The end of the one-shot kicked both rails.** At fast_cold every wake of the wake bench took 91 to 99 ns,
 whatever the off time before it, because the comparator's tail switched off at the end of the one-shot and
 kicked vset by its input device, which lifted both rails by about 4 mV just when they had settled. The
