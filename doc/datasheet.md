@@ -80,7 +80,11 @@ it lies a few tens of millivolts below vset1. A held offset does not work across
 vset2 again at every vset1 that it uses. Our benches do the same: a secant search on vset1 with a fresh trim at
 every step, which stops when the edge is within 0.2 % of its target.
 
-The table gives the set points at the three main tunings at each corner, from the gain bench's tunings.
+The table gives the set points at the three main tunings at each corner, from the gain bench's tunings. The plot
+shows the responses at typical against the ideal 0.1 dB Chebyshev lowpass with the same edge (transistors with
+biquad_hq extracted, `make plots`, whose runs are named in doc/plots.md).
+
+![response over the tuning range](datasheet_response.png)
 
 <!-- begin generated tuning -->
 <!-- end generated tuning -->
@@ -93,6 +97,11 @@ amplifier in each regulator then ramps its rail until a latched comparator trips
 (schematic, first wake), and the regulator settles the rail from there. vdd2 is made to follow vdd1 rather than lead it, because a vdd2 far above its trim makes the net output
 conductance strongly negative. The wake ends when the edge, computed from both rails and their measured
 sensitivities, is within 2 % of its final value and the output common mode within 20 mV.
+
+The plot shows one wake from a full discharge at typical and 150 MHz (transistors with biquad_hq extracted, `make
+plots`). vdd2 follows vdd1, the output common mode follows vdd1 / 2, and the wake ends when the edge has settled.
+
+![wake-up](datasheet_wake.png)
 
 The wake bench wakes the filter from a full discharge and after 10, 30 and 50 ns off, at 120, 150 and 180 MHz. The
 table gives the longest wake at each tuning and the largest rail overshoot over all of them.
@@ -128,6 +137,11 @@ sampler. It predicts the response (edge, ripple, DC gain, group delay) and the o
 
 The model bench tunes the transistor filter to 150 MHz and compares the model at those rails. Its edge error is
 the model_edge row (at most 3 %), and its noise error, over the same band, is reported beside it.
+
+The plot compares the output noise spectra at typical and 150 MHz, from .noise on the transistors and from the
+model in the same run (`make plots`).
+
+![output noise](datasheet_noise.png)
 
 <!-- begin generated model -->
 <!-- end generated model -->
