@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUT := build/layout/biquad_hq.gds
 MERGED := build/extracted/biquad_hq_merged.spice
 
-.PHONY: setup test pytest signoff typical crossings clean layout extraction picture
+.PHONY: setup test pytest signoff typical crossings records clean layout extraction picture
 
 setup: $(VENV)/.done
 
@@ -51,6 +51,28 @@ crossings: setup extraction
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	-signoff sim $(CROSSINGS) $(notdir $*) --corner $(notdir $(@D)) --samples 0 --out build/crossings/$* > $@ 2>&1
+
+# the long records on the model (records/model.toml), two runs at a time, then the record in doc/model_records.md
+# and its two pictures; a failed run, point or sample fails the target after the record is written
+RECORDS := build/records
+RECORDS_CONFIG := records/model.toml
+
+records: setup extraction
+	rm -rf $(RECORDS) && mkdir -p $(RECORDS)
+	date -u '+%Y-%m-%d %H:%M UTC' > $(RECORDS)/started
+	$(MAKE) --no-print-directory -j2 $$($(PYTHON) -m probiq.records runs $(RECORDS))
+	$(MAKE) --no-print-directory $(RECORDS)/samples/model_mismatch.log
+	$(PYTHON) -m probiq.records record $(RECORDS) --commit "$$(git describe --always --dirty)" \
+		--date "$$(cat $(RECORDS)/started)" --output doc/model_records.md
+
+# signoff runs the two samples at once, so this run is made alone
+$(RECORDS)/samples/model_mismatch.log:
+	@mkdir -p $(@D)
+	-signoff sim $(RECORDS_CONFIG) model_mismatch --corner typical --samples 2 --out $(RECORDS)/samples/model_mismatch > $@ 2>&1
+
+$(RECORDS)/%.log:
+	@mkdir -p $(@D)
+	-signoff sim $(RECORDS_CONFIG) $(notdir $*) --corner $(notdir $(@D)) --samples 0 --out $(RECORDS)/$* > $@ 2>&1
 
 # biquad_hq from the kit's PCells, sized from circuits/gm_cell.sp and circuits/biquad_hq.sp
 # it takes a second, so it is always redone

@@ -32,19 +32,30 @@ def drawn_cell(text):
     return "\n".join([f".subckt gm_cell_drawn {' '.join(ports)}", *lines, ".ends gm_cell_drawn"])
 
 
-def gm_cell(session, vdd1, vdd2, level, name="cell", drawn=False):
+def _held(session, vdd1, vdd2, level, drawn, suffixes):
+    """Rails, one cell for each suffix, and the sources that hold its ports at the common mode."""
+    kind = "gm_cell_drawn" if drawn else "gm_cell"
+    lines = [f"VDD1 vdd1 0 DC {vdd1:.10g}", f"VDD2 vdd2 0 DC {vdd2}", *([drawn_cell(session.circuits())] if drawn else [])]
+    for suffix in suffixes:
+        lines += [
+            f"XG{suffix} ip{suffix} in{suffix} op{suffix} on{suffix} vdd1 vdd2 0 {kind}",
+            f"VIP{suffix} ip{suffix} 0 DC {level:.10g} AC {{input_ac}}",
+            f"VIN{suffix} in{suffix} 0 DC {level:.10g} AC {{-input_ac}}",
+            f"VOP{suffix} op{suffix} 0 DC {level:.10g} AC {{output_ac}}",
+            f"VON{suffix} on{suffix} 0 DC {level:.10g} AC {{-output_ac}}",
+        ]
+    return lines
+
+
+def gm_cell(session, vdd1, vdd2, level, name="cell", drawn=False, noise=True):
     """One gm_cell with its ports held at the filter's common mode: Y parameters by two AC runs and the
-    short-circuit output noise current by a .noise run. drawn=True simulates it as a drawn section holds it."""
+    short-circuit output noise current by a .noise run. drawn=True simulates it as a drawn section holds it.
+    noise=False leaves the .noise run out, and the cell then carries no noise."""
+    if not noise:
+        return gm_cells(session, vdd1, [vdd2], level, name, drawn)[0][0]
     body = [
-        f"VDD1 vdd1 0 DC {vdd1:.10g}",
-        f"VDD2 vdd2 0 DC {vdd2:.10g}",
-        *([drawn_cell(session.circuits()), "XG ip in op on vdd1 vdd2 0 gm_cell_drawn"] if drawn else
-          ["XG ip in op on vdd1 vdd2 0 gm_cell"]),
+        *_held(session, vdd1, f"{vdd2:.10g}", level, drawn, [""]),
         ".param input_ac=0.5 output_ac=0",
-        f"VIP ip 0 DC {level:.10g} AC {{input_ac}}",
-        f"VIN in 0 DC {level:.10g} AC {{-input_ac}}",
-        f"VOP op 0 DC {level:.10g} AC {{output_ac}}",
-        f"VON on 0 DC {level:.10g} AC {{-output_ac}}",
         "* i(VOP) - i(VON) as a voltage, for .noise",
         "HSP half 0 VOP 1",
         "HSN sense half VON -1",
@@ -60,10 +71,57 @@ def gm_cell(session, vdd1, vdd2, level, name="cell", drawn=False):
     driven = measure.read_table(session.path(f"{name}_input.txt"), ["frequency", "y11", "y21"])
     held = measure.read_table(session.path(f"{name}_output.txt"), ["frequency", "y12", "y22"])
     noise = measure.read_table(session.path(f"{name}_noise.txt"), ["frequency", "onoise_spectrum"])
+    return _fitted(driven, held, "", noise["frequency"], noise["onoise_spectrum"] ** 2)
+
+
+def gm_cells(session, vdd1, vdd2_values, level, name="cells", drawn=False, instances=1):
+    """Cells without noise at several vdd2 from one deck, as a list over vdd2 of a list over instances.
+
+    Every instance is a gm_cell of its own in the same deck, so under a mismatch header each carries its own
+    draws. The rails are moved by alterparam and reset, which keep a run's mismatch."""
+    if not vdd2_values or instances < 1:
+        raise cell_model.ModelError(f"need one vdd2 or more and one instance or more, got {vdd2_values} and {instances}")
+    numbers = range(1, instances + 1)
+    body = [*_held(session, vdd1, "{vdd2_level}", level, drawn, [str(number) for number in numbers]),
+            f".param input_ac=0.5 output_ac=0 vdd2_level={vdd2_values[0]:.10g}"]
+    control = []
+    for step, vdd2 in enumerate(vdd2_values):
+        control += [f"alterparam vdd2_level={vdd2:.10g}"]
+        for drive, held, ports, table in (("input_ac", "output_ac", ("y11", "y21"), "input"),
+                                          ("output_ac", "input_ac", ("y12", "y22"), "output")):
+            control += [f"alterparam {drive}=0.5", f"alterparam {held}=0", "reset", f"ac {SWEEP}"]
+            for number in numbers:
+                control += [f"let {ports[0]}_{number} = -(i(vip{number}) - i(vin{number}))",
+                            f"let {ports[1]}_{number} = -(i(vop{number}) - i(von{number}))"]
+            vectors = " ".join(f"{port}_{number}" for number in numbers for port in ports)
+            control += [f"wrdata {name}_{table}{step}.txt {vectors}", "destroy all"]
+    session.run(name, "\n".join(body), "\n".join(control))
+
+    found = []
+    for step in range(len(vdd2_values)):
+        wanted = {"input": ["y11", "y21"], "output": ["y12", "y22"]}
+        tables = {table: measure.read_table(session.path(f"{name}_{table}{step}.txt"),
+                                            ["frequency", *(f"{port}_{number}" for number in numbers for port in ports)])
+                  for table, ports in wanted.items()}
+        found.append([_fitted(tables["input"], tables["output"], f"_{number}", None, None) for number in numbers])
+    return found
+
+
+def _fitted(driven, held, suffix, noise_frequency, noise_density):
     if not np.array_equal(driven["frequency"], held["frequency"]):
         raise cell_model.ModelError("the two AC runs of the cell have different frequencies")
-    return cell_model.fit(driven["frequency"], driven["y11"], held["y12"], driven["y21"], held["y22"],
-                          noise["frequency"], noise["onoise_spectrum"] ** 2, FIT_HIGH)
+    return cell_model.fit(driven["frequency"], driven[f"y11{suffix}"], held[f"y12{suffix}"], driven[f"y21{suffix}"],
+                          held[f"y22{suffix}"], noise_frequency, noise_density, FIT_HIGH)
+
+
+def vcm_level(session, vdd1, name="vcm"):
+    """The output of vcm_ref on a vdd1 rail, from an operating point."""
+    text = session.run(name, f"VDD1 vdd1 0 DC {vdd1:.10g}\nXR vdd1 0 vcm vcm_ref",
+                       "set numdgt=10\nop\nlet level = v(vcm)\nprint level")
+    level = printed(text, "level")
+    if not 0 < level < vdd1:
+        raise cell_model.ModelError(f"vcm_ref gives {level} V on a {vdd1} V rail")
+    return level
 
 
 def kit_capacitors(session, parts, name="capacitors"):

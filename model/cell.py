@@ -23,8 +23,9 @@ class Cell:
     c_out: float        # output capacitance with the input held
     c_forward: float    # imaginary part of the transfer over omega: feedthrough less the phase lag of g
     c_reverse: float    # output to input: feedthrough capacitor less gate-drain capacitance
-    noise_frequency: np.ndarray = dataclasses.field(repr=False)
-    noise_density: np.ndarray = dataclasses.field(repr=False)    # A^2/Hz of the short-circuit output current
+    # A^2/Hz of the short-circuit output current, or both None for a cell simulated without its .noise run
+    noise_frequency: np.ndarray = dataclasses.field(default=None, repr=False)
+    noise_density: np.ndarray = dataclasses.field(default=None, repr=False)
 
     def __post_init__(self):
         for name in ("g", "go", "c_in", "c_out", "c_forward", "c_reverse"):
@@ -35,6 +36,8 @@ class Cell:
             raise ModelError(f"g = {self.g} is not positive: is the cell wired the other way round?")
         if self.c_in <= 0 or self.c_out <= 0:
             raise ModelError(f"input and output capacitance must be positive, got {self.c_in} and {self.c_out}")
+        if self.noise_frequency is None and self.noise_density is None:
+            return
         frequency, density = np.asarray(self.noise_frequency, float), np.asarray(self.noise_density, float)
         if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
             raise ModelError("the noise spectrum needs matching frequency and density columns of two points or more")
@@ -56,6 +59,8 @@ class Cell:
 
         A frequency outside the simulated spectrum raises ModelError, because flicker noise makes the ends unsafe
         to extrapolate."""
+        if self.noise_frequency is None:
+            raise ModelError("the cell was simulated without its noise")
         frequency = np.asarray(frequency, float)
         low, high = self.noise_frequency[0], self.noise_frequency[-1]
         if frequency.min() < low * (1 - 1e-9) or frequency.max() > high * (1 + 1e-9):
@@ -67,7 +72,8 @@ class Cell:
 
 def fit(frequency, y11, y12, y21, y22, noise_frequency, noise_density, band_high):
     """Cell parameters from simulated Y parameters: conductances at the lowest frequency, and each capacitance as
-    the least-squares slope of the imaginary part against omega up to band_high."""
+    the least-squares slope of the imaginary part against omega up to band_high. Both noise arguments None give
+    a cell without noise."""
     frequency = np.asarray(frequency, float)
     columns = [np.asarray(column, complex) for column in (y11, y12, y21, y22)]
     if frequency.ndim != 1 or len(frequency) < 3 or any(column.shape != frequency.shape for column in columns):
@@ -85,6 +91,7 @@ def fit(frequency, y11, y12, y21, y22, noise_frequency, noise_density, band_high
         return float(np.sum(omega * column[band].imag) / np.sum(omega ** 2))
 
     y11, y12, y21, y22 = columns
+    if noise_frequency is not None:
+        noise_frequency, noise_density = np.asarray(noise_frequency, float), np.asarray(noise_density, float)
     return Cell(g=float(y21[0].real), go=float(y22[0].real), c_in=slope(y11), c_out=slope(y22),
-                c_forward=slope(y21), c_reverse=slope(y12),
-                noise_frequency=np.asarray(noise_frequency, float), noise_density=np.asarray(noise_density, float))
+                c_forward=slope(y21), c_reverse=slope(y12), noise_frequency=noise_frequency, noise_density=noise_density)

@@ -12,7 +12,7 @@ import numpy as np
 
 from probiq import measure
 
-from .cell import ModelError
+from .cell import Cell, ModelError
 from .network import Network
 
 BOLTZMANN = 1.380649e-23
@@ -20,22 +20,29 @@ SECTIONS = {"biquad_lq": ("in", "lq1", "mid"), "biquad_hq": ("mid", "hq1", "out"
 NETS = ("in", "lq1", "mid", "hq1", "out")
 PASSBAND_LOW = 1e6
 PASSBAND_SHARE = 0.8
+CELLS = 4
 
 
-def biquad(network, cell, input_net, first, output):
-    """The four cells of one section; a crossed output pair makes a cell non-inverting."""
-    network.add_cell(cell, input_net, first, -1)     # gm1
-    network.add_cell(cell, first, first, 1)          # gm2, damping
-    network.add_cell(cell, first, output, -1)        # gm3
-    network.add_cell(cell, output, first, 1)         # gm4, feedback
-    for net in (first, first, output, first):
-        network.add_noise(net, cell.noise)
+def biquad(network, cells, input_net, first, output):
+    """The four cells of one section, one Cell for all or a sequence of gm1 to gm4; a crossed output pair makes a
+    cell non-inverting."""
+    if isinstance(cells, Cell):
+        cells = [cells] * CELLS
+    if len(cells) != CELLS:
+        raise ModelError(f"a section holds {CELLS} cells, got {len(cells)}")
+    places = [(input_net, first, -1),      # gm1
+              (first, first, 1),           # gm2, damping
+              (first, output, -1),         # gm3
+              (output, first, 1)]          # gm4, feedback
+    for cell, (source, sink, sign) in zip(cells, places):
+        network.add_cell(cell, source, sink, sign)
+        network.add_noise(sink, cell.noise)
 
 
 def probiq(cells, capacitors, source_ohms, sampler_farads, kelvin):
     """The whole filter: source resistors of source_ohms on each side, both sections with their cells (a dict of
-    section name to Cell), every capacitor (a list of (terminal, terminal, farads)) and the sampler on each
-    output."""
+    section name to a Cell or a sequence of four), every capacitor (a list of (terminal, terminal, farads)) and
+    the sampler on each output."""
     if not (source_ohms > 0 and sampler_farads >= 0 and kelvin > 0):
         raise ModelError(f"source {source_ohms} ohm, sampler {sampler_farads} F and {kelvin} K must be positive")
     network = Network(NETS)
@@ -57,7 +64,7 @@ def probiq(cells, capacitors, source_ohms, sampler_farads, kelvin):
 class Prediction:
     frequency: np.ndarray
     transfer: np.ndarray
-    noise_density: np.ndarray       # V^2/Hz at the output
+    noise_density: np.ndarray       # V^2/Hz at the output, None when predicted without noise
 
     @property
     def gain_db(self):
@@ -81,14 +88,16 @@ class Prediction:
         return -np.gradient(phase, 2 * np.pi * self.frequency)
 
     def noise_rms(self, low, high):
+        if self.noise_density is None:
+            raise ModelError("the response was predicted without noise")
         return measure.band_noise_rms(self.frequency, np.sqrt(self.noise_density), low, high)
 
 
-def predict(network, frequency, source_ohms):
+def predict(network, frequency, source_ohms, noise=True):
     """Response v(out) / v(source) and the output noise of a network made by probiq()."""
     frequency = np.asarray(frequency, float)
     transfer = network.transfer(frequency, 1 / source_ohms, "in", "out")
-    return Prediction(frequency, transfer, network.output_noise(frequency, "out"))
+    return Prediction(frequency, transfer, network.output_noise(frequency, "out") if noise else None)
 
 
 def ideal_section(g, c1, c2):

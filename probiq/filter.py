@@ -45,6 +45,15 @@ class Response:
     def gain_db(self):
         return 20 * np.log10(np.abs(self.transfer))
 
+    def measured(self):
+        """Edge and ripple from the transfer. A trim with no clean lowpass keeps an infinite ripple and loses."""
+        try:
+            self.edge = measure.edge_hz(self.frequency, self.gain_db)
+            self.ripple = measure.ripple_db(self.frequency, self.gain_db, PASSBAND_LOW, PASSBAND_SHARE * self.edge)
+        except measure.MeasureError:
+            pass
+        return self
+
     @property
     def regulated(self):
         return abs(self.vdd1 - self.vset1) < REGULATION_VOLTS and abs(self.vdd2 - self.vset2) < REGULATION_VOLTS
@@ -95,12 +104,7 @@ class Filter:
             table = measure.read_table(self.session.path(f"{name}_{number}.txt"), ["frequency", "real(transfer)", "imag(transfer)"])
             levels = [printed(text, f"{level}_{number}") if operating else math.nan for level in ("rail1", "rail2", "outcm")]
             response = Response(vset1, vset2, *levels, table["frequency"], table["real(transfer)"] + 1j * table["imag(transfer)"])
-            try:
-                response.edge = measure.edge_hz(response.frequency, response.gain_db)
-                response.ripple = measure.ripple_db(response.frequency, response.gain_db, PASSBAND_LOW, PASSBAND_SHARE * response.edge)
-            except measure.MeasureError:
-                pass  # no clean lowpass at this trim: it keeps an infinite ripple and loses the trim
-            found.append(response)
+            found.append(response.measured())
         return found
 
     def trim(self, vset1):

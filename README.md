@@ -144,6 +144,7 @@ make typical    # every bench once at the typical corner, printing its rows
 make layout     # build/layout/biquad_hq.gds from the kit's PCells
 make picture    # doc/biquad_hq_layout.png from that GDS
 make crossings  # each block's shortest bench at the crossings of the corner ranges, into doc/crossings.md
+make records    # the long records on the error and noise model, into doc/model_records.md
 make test       # the unit tests, then every configuration in signoff/, whole
 ```
 
