@@ -5,6 +5,7 @@ import dataclasses
 import math
 
 import numpy as np
+from scipy import stats
 
 from probiq import measure, tuning
 
@@ -148,12 +149,31 @@ def samples(nominal, cov, predict, count, seed):
 
 
 def summary(values, sense, limit=None):
-    """Mean, standard deviation, worst, and how many lie beyond limit (below it for "min", above for "max")."""
-    worst = measure.worst(values, sense)
-    values = np.asarray(values, float)
+    """Mean, standard deviation, worst, and how many lie beyond limit (below it for "min", above for "max").
+
+    sense "abs" takes the value of largest magnitude as the worst, and None takes no worst."""
+    values = [float(value) for value in values]
     if len(values) < 2:
         raise ModelError("a spread needs two values or more")
+    if sense in ("min", "max"):
+        worst = measure.worst(values, sense)
+    elif sense in ("abs", None):
+        measure.worst(values, "max")
+        worst = max(values, key=abs) if sense else None
+    else:
+        raise ModelError(f"unknown sense {sense!r}")
+    array = np.asarray(values)
     beyond = None
     if limit is not None:
-        beyond = int(np.sum(values < limit) if sense == "min" else np.sum(values > limit))
-    return {"mean": float(values.mean()), "sigma": float(values.std(ddof=1)), "worst": worst, "beyond": beyond}
+        beyond = int(np.sum(array < limit) if sense == "min" else np.sum(array > limit))
+    return {"mean": float(array.mean()), "sigma": float(array.std(ddof=1)), "worst": worst, "beyond": beyond}
+
+
+def interval(count, samples, confidence=0.95):
+    """Two-sided Clopper-Pearson interval of a rate seen count times in samples."""
+    if not (isinstance(count, int) and isinstance(samples, int) and 0 <= count <= samples and samples > 0):
+        raise ModelError(f"{count} of {samples} is not a count of samples")
+    tail = (1 - confidence) / 2
+    low = 0.0 if count == 0 else float(stats.beta.ppf(tail, count, samples - count + 1))
+    high = 1.0 if count == samples else float(stats.beta.ppf(1 - tail, count + 1, samples - count))
+    return low, high

@@ -10,6 +10,11 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
+from model import filter as model_filter
+from model import mismatch
+from model.cell import ModelError
+from model.trim import FREQUENCY
+
 from . import crossings, measure, testbench, tuning
 
 CONFIG = "records/model.toml"
@@ -28,6 +33,7 @@ COMMAND = "signoff sim {config} {bench} --corner {corner} --samples {samples} --
 # the transistors' figure that the mismatch record is set against
 TRANSISTOR_GAIN_DB = 39.01
 TRANSISTOR_SAMPLES = 10
+TRANSISTOR_MISSES = 1
 TRANSISTOR_RUN = "sample 6 of the sign-off's dc_gain_mismatch row at typical, commit 9b5add9, biquad_hq extracted"
 
 
@@ -126,6 +132,11 @@ def sample_results(folder):
     """Each mismatch sample run's results, or its fault, as (data, fault) pairs, and the netlist."""
     log = Path(folder) / SAMPLES / f"{MISMATCH}.log"
     run = crossings.read_run(log, MISMATCH, f"{NOMINAL} mismatch")
+    netlist = run.netlist
+    if netlist:
+        # the summary line names the samples together, and each sample's folder holds its netlist of cells
+        cells = crossings.extracted_cells(log, MISMATCH, f"{NOMINAL}_sample_1")
+        netlist = ", ".join(["schematic", *(f"{cell} extracted" for cell in cells)])
     found = []
     for seed in range(1, SAMPLE_RUNS + 1):
         where = run_folder(folder, SAMPLES, MISMATCH) / "spec" / MISMATCH / f"{NOMINAL}_sample_{seed}"
@@ -141,17 +152,25 @@ def sample_results(folder):
             found.append((None, f"sample {seed} did not run under a mismatch header with seed {seed}"))
             continue
         found.append((data, None))
-    return found, run.netlist
+    return found, netlist
+
+
+def _entries(data, bench, corner, listed, named, label):
+    """(key, entry, where) for every entry of a run's list, with the reason text as entry for a failed one."""
+    for entry in items(data, listed, f"{bench} at {corner}"):
+        key = number(entry, named, f"{bench} at {corner}")
+        if "failed" in entry:
+            yield key, str(entry["failed"]), None
+        else:
+            yield key, entry, f"{bench} at {corner}, {label(key)}"
 
 
 def sweep_points(data, corner):
     """(vset1, point dict or the reason it failed) for every point of a sweep."""
     found = []
-    for point in items(data, "points", f"model_sweep at {corner}"):
-        vset1 = number(point, "vset1", f"model_sweep at {corner}")
-        where = f"model_sweep at {corner}, vset1 {vset1:.2f} V"
-        if "failed" in point:
-            found.append((vset1, str(point["failed"])))
+    for vset1, point, where in _entries(data, "model_sweep", corner, "points", "vset1", lambda key: f"vset1 {key:.2f} V"):
+        if where is None:
+            found.append((vset1, point))
             continue
         figures = {key: number(point, key, where) for key in ("vdd2", "edge_hz", "ripple_db", "g", "go", "level")}
         if figures["vdd2"] > vset1:
@@ -162,11 +181,10 @@ def sweep_points(data, corner):
 
 def tunings(data, corner):
     found = []
-    for entry in items(data, "tunings", f"model_tuning at {corner}"):
-        target = number(entry, "target_hz", f"model_tuning at {corner}")
-        where = f"model_tuning at {corner}, {target / 1e6:.0f} MHz"
-        if "failed" in entry:
-            found.append((target, str(entry["failed"])))
+    for target, entry, where in _entries(data, "model_tuning", corner, "tunings", "target_hz",
+                                         lambda key: f"{key / 1e6:.0f} MHz"):
+        if where is None:
+            found.append((target, entry))
             continue
         figures = {key: number(entry, key, where) for key in
                    ("vset1", "vdd2", "edge_hz", "ripple_db", "dc_gain_db", "group_delay_s", "group_delay_peak_s")}
@@ -183,10 +201,6 @@ def tunings(data, corner):
 
 def mismatch_record(nominal, sample_runs, count=MODEL_SAMPLES, seed=MODEL_SEED):
     """The spread, the model's samples and their summaries, from the nominal run and the sample runs."""
-    from model import filter as model_filter
-    from model import mismatch
-    from model.trim import FREQUENCY
-
     if nominal.get("mismatch_header") is not False:
         raise RecordError("the nominal run of model_mismatch ran under a mismatch header")
     rows, runs = mismatch.deviations([items(data, "instances", "a sample run") for data in sample_runs])
@@ -210,8 +224,8 @@ def mismatch_record(nominal, sample_runs, count=MODEL_SAMPLES, seed=MODEL_SEED):
         summaries = {
             "worst_gain_db": mismatch.summary([sample.worst_gain_db for sample in good], "min", mismatch.GAIN_LIMIT),
             "ripple_db": mismatch.summary([sample.ripple for sample in good], "max"),
-            "shift_mv": mismatch.summary([1e3 * sample.shift for sample in good], "max"),
-            "edge_mhz": mismatch.summary([sample.edge / 1e6 for sample in good], "min"),
+            "shift_mv": mismatch.summary([1e3 * sample.shift for sample in good], "abs"),
+            "edge_mhz": mismatch.summary([sample.edge / 1e6 for sample in good], None),
         }
     sigma = np.sqrt(np.diag(cov))
     return {"rows": len(rows), "runs": runs, "sigma": dict(zip(mismatch.PARAMETERS, sigma)), "centre": centre,
@@ -231,11 +245,12 @@ def _terminal(value):
 def collect(folder):
     """Everything that the record shows, read from the runs in folder, and the reasons of every failure."""
     failures = []
-    sweeps, tuned, netlists = {}, {}, {}
+    sweeps, tuned, netlists, drawn = {}, {}, {}, set()
     for corner in CORNERS:
         for bench, into, reader in (("model_sweep", sweeps, sweep_points), ("model_tuning", tuned, tunings)):
             data, netlist, fault = results(folder, corner, bench, corner)
             netlists[(bench, corner)] = netlist
+            drawn.add(tuple((data or {}).get("drawn_sections", ())))
             if fault is None:
                 try:
                     into[corner] = reader(data, corner)
@@ -257,7 +272,6 @@ def collect(folder):
     if fault:
         failures.append(f"{MISMATCH} at {NOMINAL} (nominal): {fault}")
     elif all(data is not None for data, _ in samples):
-        from model.cell import ModelError
         try:
             spread = mismatch_record(nominal, [data for data, _ in samples])
         except (RecordError, ModelError, measure.MeasureError, tuning.TuningError) as error:
@@ -265,7 +279,8 @@ def collect(folder):
     if spread:
         failures += [f"model mismatch sample {number}: {sample}"
                      for number, sample in enumerate(spread["samples"], 1) if isinstance(sample, str)]
-    return {"sweeps": sweeps, "tunings": tuned, "nominal": nominal, "spread": spread, "netlists": netlists}, failures
+    drawn.update(tuple(data.get("drawn_sections", ())) for data in [nominal, *(data for data, _ in samples)] if data)
+    return {"sweeps": sweeps, "tunings": tuned, "spread": spread, "netlists": netlists, "drawn": drawn}, failures
 
 
 def _where(bench, key):
@@ -298,10 +313,8 @@ def render(found, failures, commit, date, figures):
         "Edit the generator or rerun the target, not this file.",
         "",
         "Every figure here comes from the model (model/), not from the transistors. Its cell parameters come from "
-        "block simulations, made in the same run, of the schematic gm_cell, and of the drawn cell (its transistors "
-        "with pre_layout=0) for biquad_hq's four places, because biquad_hq is extracted. Its capacitors are read "
-        "from the netlist that the run simulates, biquad_hq's extraction included, and the kit capacitors are "
-        "simulated at the corner. The model takes vset1 and vset2 as the rails themselves, so the regulators' "
+        "block simulations, made in the same run, of the schematic gm_cell" + drawn_text(found["drawn"]) + ". "
+        "The kit capacitors are simulated at the corner. The model takes vset1 and vset2 as the rails themselves, so the regulators' "
         "offset of a few millivolts is not in these figures. The cells sit at the output of vcm_ref on the same "
         "vdd1, and vdd2 is trimmed on the model for the flattest passband from 1 MHz to 0.8 of the edge, never "
         "above vdd1, by the same search that trims the transistor filter.",
@@ -309,14 +322,16 @@ def render(found, failures, commit, date, figures):
         "## Edge against vset1",
         "",
         "At each vset1 the model has vdd1 = vset1 and its own vdd2 trim. The grid runs from 1.45 to 2.9 V in "
-        "50 mV steps.",
+        "50 mV steps. The trim's last grid has steps of about 1 mV, which is why the offsets repeat from corner "
+        "to corner. The model has no regulators, so it reaches vset1 = 2.9 V at every corner, whereas the "
+        "transistors' edge bench stops at the last vset1 that both regulators hold.",
         "",
         f"![Edge against vset1 on the model at every corner]({figures['edge']})",
         "",
     ]
-    text += sweep_table(sweeps, "The -3 dB edge in MHz:", lambda point: f"{point['edge_hz'] / 1e6:.1f}")
-    text += sweep_table(sweeps, "The trim offset vdd1 - vdd2 in mV:", lambda point: f"{1e3 * point['offset']:.1f}")
-    text += sweep_table(sweeps, "The passband ripple at the trim in dB:", lambda point: f"{point['ripple_db']:.3f}")
+    text += sweep_table(sweeps, "The model's -3 dB edge in MHz:", lambda point: f"{point['edge_hz'] / 1e6:.1f}")
+    text += sweep_table(sweeps, "The model's trim offset vdd1 - vdd2 in mV:", lambda point: f"{1e3 * point['offset']:.1f}")
+    text += sweep_table(sweeps, "The model's passband ripple at its trim in dB:", lambda point: f"{point['ripple_db']:.3f}")
 
     text += [
         "## Response over the tuning range",
@@ -324,7 +339,7 @@ def render(found, failures, commit, date, figures):
         "At each corner the model is tuned by the secant search on vset1 that tunes the transistor filter, with "
         "vdd2 trimmed afresh at every step, until its edge lies within 0.2 % of 120, 150 and 180 MHz. The DC gain "
         "is the filter's, from the 100 ohm source to the sampler. The group delay is given at 1 MHz and at its "
-        "peak below the edge.",
+        "peak below the edge. Every figure of the table is the model's.",
         "",
         "| corner | target | vset1 (V) | vdd2 (V) | edge (MHz) | ripple (dB) | DC gain (dB) | delay at 1 MHz (ns) "
         "| peak delay (ns) |",
@@ -348,7 +363,7 @@ def render(found, failures, commit, date, figures):
         f"![Typical responses of the model against the ideal Chebyshev lowpass]({figures['response']})",
         "",
     ]
-    text += mismatch_text(found["nominal"], spread)
+    text += mismatch_text(spread)
     text += ["## Failed runs", ""]
     text += [f"- {failure}" for failure in failures] if failures else ["None: every run, point and sample gave its figures."]
     text += [
@@ -365,16 +380,27 @@ def render(found, failures, commit, date, figures):
         "",
         f"- `{COMMAND.format(config=CONFIG, bench=MISMATCH, corner=NOMINAL, samples=SAMPLE_RUNS, folder='build/records', where=SAMPLES)}`",
         "",
-        "The model's mismatch samples are drawn here, in probiq/records.py, from the files that those runs wrote. "
+        f"The runs' netlists, as their logs name them: {'; '.join(sorted(set(filter(None, found['netlists'].values()))) or ['none'])}. "
+        "The model's mismatch samples are drawn in probiq/records.py from the files that those "
+        "runs wrote. "
         "No transistor filter is simulated for these records, and no HD3 record is kept on the model.",
         "",
     ]
     return "\n".join(text)
 
 
-def mismatch_text(nominal, spread):
-    from model import mismatch
+def drawn_text(drawn):
+    if drawn == {("biquad_hq",)}:
+        return (", and of the drawn cell (its transistors with pre_layout=0) for biquad_hq's four places, because "
+                "biquad_hq is extracted. Its capacitors are read from the netlist that the run simulates, "
+                "biquad_hq's extraction included")
+    if drawn == {()}:
+        return ". Its capacitors are read from the netlist that the run simulates, where both sections are schematics"
+    return (f". The runs disagree on which sections are extracted ({sorted(drawn)}), so the record mixes "
+            "netlists. Its capacitors are read from each run's own netlist")
 
+
+def mismatch_text(spread):
     instances = f"{spread['rows'] // spread['runs']} " if spread else ""
     text = [
         "## DC gain and ripple under mismatch",
@@ -391,7 +417,10 @@ def mismatch_text(nominal, spread):
         return text + ["The record could not be made: see the failed runs below.", ""]
     units = {"g": ("uS", 1e6), "go": ("uS", 1e6), "c_in": ("fF", 1e15), "c_out": ("fF", 1e15),
              "c_forward": ("fF", 1e15), "c_reverse": ("fF", 1e15), "slope": ("uS/mV", 1e3)}
-    text += [f"| parameter | nominal, schematic cell | nominal, drawn cell | sigma of {spread['rows']} instances |",
+    text += ["The nominal cells below are the model's, from the nominal run's block simulations. The sigma is that "
+             "of the simulated schematic instances.",
+             "",
+             f"| parameter | nominal, schematic cell | nominal, drawn cell | sigma of {spread['rows']} instances |",
              "|---|---|---|---|"]
     for name in mismatch.PARAMETERS:
         unit, scale = units[name]
@@ -408,26 +437,42 @@ def mismatch_text(nominal, spread):
         f"cells alone trim at a shift of {1e3 * centre.shift:+.2f} mV with {centre.ripple:.4f} dB ripple, and "
         f"their DC gain there is {centre.worst_gain_db:.2f} dB.",
         "",
+        "The model's samples:",
+        "",
         "| figure | mean | sigma | worst | below 40 dB |",
         "|---|---|---|---|---|",
     ]
     labels = {"worst_gain_db": "worst cell's DC gain, 20 log10(g / abs(go)) (dB)", "ripple_db": "ripple (dB)",
-              "shift_mv": "vdd2 shift of the trim (mV)", "edge_mhz": "edge (MHz)"}
+              "shift_mv": "vdd2 shift of the trim, worst as the largest magnitude (mV)", "edge_mhz": "edge (MHz)"}
     for key, label in labels.items():
         figures = spread["summaries"].get(key)
         if figures is None:
             continue
         beyond = "" if figures["beyond"] is None else f"{figures['beyond']} of {len(good)}"
-        text.append(f"| {label} | {figures['mean']:.3f} | {figures['sigma']:.3f} | {figures['worst']:.3f} | {beyond} |")
+        worst = "" if figures["worst"] is None else f"{figures['worst']:.3f}"
+        text.append(f"| {label} | {figures['mean']:.3f} | {figures['sigma']:.3f} | {worst} | {beyond} |")
     text += [
         "",
-        f"{len(good)} of the {MODEL_SAMPLES} samples trimmed. The transistors' dc_gain_mismatch row reads "
-        f"{TRANSISTOR_GAIN_DB:.2f} dB worst of {TRANSISTOR_SAMPLES} samples ({TRANSISTOR_RUN}), one sample of ten "
-        "below 40 dB. That row takes the worst of the 120, 150 and 180 MHz trims of each sample on transistors, "
-        "while the model's samples are trimmed at 150 MHz alone, so the two are not the same statistic. Ten "
-        "samples can only say that such a miss is not rare.",
+        f"{len(good)} of the {MODEL_SAMPLES} samples trimmed. The MIM capacitors and wire loads keep their "
+        "nominal values in every sample.",
         "",
     ]
+    gains = spread["summaries"].get("worst_gain_db")
+    if gains:
+        low, high = mismatch.interval(gains["beyond"], len(good))
+        transistor_low, transistor_high = mismatch.interval(TRANSISTOR_MISSES, TRANSISTOR_SAMPLES)
+        text += [
+            f"The transistors' dc_gain_mismatch row reads {TRANSISTOR_GAIN_DB:.2f} dB worst of {TRANSISTOR_SAMPLES} "
+            f"samples ({TRANSISTOR_RUN}), with {TRANSISTOR_MISSES} of {TRANSISTOR_SAMPLES} below 40 dB. That row "
+            "takes the worst of the 120, 150 and 180 MHz trims of each sample, and the model's samples are trimmed "
+            "at 150 MHz alone, so the two are not quite the same figure. The 95 % interval of the share below "
+            f"40 dB is {100 * transistor_low:.1f} to {100 * transistor_high:.0f} % from the transistors' samples "
+            f"and {100 * low:.2f} to {100 * high:.1f} % from the model's {gains['beyond']} of {len(good)}. "
+            + ("The two intervals overlap, so the transistors' samples neither confirm nor refute the model's share."
+               if low <= transistor_high and transistor_low <= high else
+               "The two intervals do not overlap, so the model's spread disagrees with the transistors'."),
+            "",
+        ]
     return text
 
 
@@ -505,7 +550,7 @@ def main(argv=None):
     figures = {"edge": f"{output.stem}_edge.png", "response": f"{output.stem}_response.png"}
     found, failures = collect(args.folder)
     edge_picture(found["sweeps"], output.parent / figures["edge"])
-    response_picture(dict(found["tunings"]).get(NOMINAL, []), output.parent / figures["response"])
+    response_picture(found["tunings"].get(NOMINAL, []), output.parent / figures["response"])
     output.write_text(render(found, failures, args.commit, args.date, figures))
     for failure in failures:
         print(f"records: {failure}", file=sys.stderr)

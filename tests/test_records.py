@@ -348,3 +348,53 @@ def test_project_configuration_adds_the_record_benches():
     assert 'include = "signoff/probiq.toml"' in text
     assert all(f'name = "{bench}"' in text for bench in (*records.BENCHES, records.MISMATCH))
     assert json.dumps(records.CORNERS)
+
+
+def test_summary_takes_the_largest_magnitude_in_both_orders():
+    assert mismatch.summary([2.0, -7.0, 5.0], "abs")["worst"] == -7.0
+    assert mismatch.summary([5.0, -7.0, 2.0][::-1], "abs")["worst"] == -7.0
+    assert mismatch.summary([1.0, 3.0], None)["worst"] is None
+    with pytest.raises(ModelError):
+        mismatch.summary([1.0, 3.0], "median")
+
+
+def test_interval_of_known_counts():
+    # Clopper-Pearson: 1 of 10 lies between 0.25 % and 44.5 %
+    assert mismatch.interval(1, 10) == pytest.approx((0.00253, 0.445), abs=5e-4)
+    assert mismatch.interval(0, 100)[0] == 0.0 and mismatch.interval(0, 100)[1] == pytest.approx(0.0362, abs=5e-4)
+    assert mismatch.interval(10, 10)[1] == 1.0
+
+
+@pytest.mark.parametrize("count, samples", [(11, 10), (-1, 10), (1, 0), (1.5, 10)])
+def test_interval_refuses_impossible_counts(count, samples):
+    with pytest.raises(ModelError):
+        mismatch.interval(count, samples)
+
+
+def write_samples(folder, headers):
+    log = folder / "samples" / "model_mismatch.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("model_mismatch typical mismatch: instances=2, mismatch_header=1, cpu_s=20.5..20.9(sigma 0.2)\n"
+                   "Not a sign-off. Schematic of biquad_lq, vcm_ref, rail_pair, bias_gen; runs in x/spec\n")
+    for seed, (header, written_seed) in enumerate(headers, 1):
+        where = folder / "samples" / "model_mismatch" / "spec" / "model_mismatch" / f"typical_sample_{seed}"
+        where.mkdir(parents=True)
+        records.save("model_mismatch", {**sample_run(written_seed, [1e-6, -1e-6]), "mismatch_header": header}, where)
+
+
+def test_samples_must_run_under_their_mismatch_header(tmp_path):
+    write_samples(tmp_path, [(True, 1), (True, 2)])
+    found, netlist = records.sample_results(tmp_path)
+    assert [fault for _, fault in found] == [None, None] and netlist == "schematic"
+
+    write_samples(tmp_path / "other", [(False, 1), (True, 1)])
+    found, _ = records.sample_results(tmp_path / "other")
+    assert [data for data, _ in found] == [None, None]
+    assert all("mismatch header" in fault for _, fault in found)
+
+
+def test_a_failed_sample_run_fails_both_samples(tmp_path):
+    write_samples(tmp_path, [(True, 1), (True, 2)])
+    (tmp_path / "samples" / "model_mismatch.log").write_text("model_mismatch typical mismatch: 1 of 2 runs failed: exit 1\n")
+    found, _ = records.sample_results(tmp_path)
+    assert [fault for _, fault in found] == ["1 of 2 runs failed: exit 1"] * 2
