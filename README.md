@@ -148,6 +148,7 @@ make layout     # build/layout/biquad_hq.gds from the kit's PCells
 make picture    # doc/biquad_hq_layout.png from that GDS
 make crossings  # each block's shortest bench at the crossings of the corner ranges, into doc/crossings.md
 make plots      # the datasheet's plots from transistor runs at typical, into doc/*.png and doc/plots.md
+make records    # the long records on the error and noise model, into doc/model_records.md
 make test       # the unit tests, then every configuration in signoff/, whole
 make datasheet  # the datasheet's tables from the last whole run of signoff/probiq.toml
 ```
