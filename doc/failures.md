@@ -342,7 +342,8 @@ model now simulates the drawn section's cell with pre_layout=0 on every transist
 against 193 and 749 fF), and it fails if an extracted transistor lacks it. The typical edge error is then 0.29 %,
 and 0.27 to 0.33 % at the five corners (`signoff sim signoff/probiq.toml model` at each corner, commit 66511e0).
 
-the model's unless it says otherwise.
+The entries below come from the long records on the model (`make records`, doc/model_records.md), and every
+figure in them is the model's unless it says otherwise.
 
 **Two mismatch samples run at once.** `signoff sim records/model.toml model_mismatch --corner typical --samples 2`
 started both sample runs together (their command logs were opened within a millisecond of each other), so under
