@@ -170,6 +170,8 @@ column are from the schematic unless they say extracted, and name their runs.
        capacitors move the mean only about 0.005 % of g per fF, and more matching area overloads C2 (a third
        attempt). The row stays pending with that figure.
      - dc_gain_mismatch (10 samples), dc_gain at every corner. The design failure notes record all three attempts.
+       The model's 100-sample record (`make records`, runs of commit 69acb58) puts 1 sample of 100 below 40 dB,
+       with MIM mismatch left out.
    * - V8
      - gm_cell carried four cparasitic wire loads, so the flattened schematic of biquad_hq held sixteen ideal
        elements, which LVS can't match.

@@ -152,9 +152,15 @@ biquad_lq the damping cell's negative input is left on the section's input. The 
 with 5.2 dB of ripple, and the model misses its edge by 13.5 % at typical (`signoff sim signoff/probiq.toml model
 --corner typical` on the patched copy, commit 66511e0; 12.7 to 15.1 % over the five corners in `signoff run signoff/probiq.toml --only faults` at commit 05cfec0).
 
-The long records too slow for sign-off run on the model, with its parameters from block simulations: the edge
-against vset1 at every corner, the response over the tuning range and a 100-sample mismatch record of the worst
-cell's DC gain and the ripple. They are in "Model records" (doc/model_records.md).
+The long records too slow for sign-off run on the model, with its parameters from block simulations (`make
+records`, doc/model_records.md, runs of commit 69acb58). The edge against vset1 at every corner agrees with the
+transistors' edge bench at both ends of the range: at slow_hot the model gives 31.0 MHz at 1.45 V and 203.1 MHz
+at 2.75 V, against 30.80 and 201.09 MHz. The model has no regulators, so it also shows edges above the last vset1
+that the regulators hold, which are no headroom. Tuned to 120, 150 and 180 MHz at every corner, the model's ripple
+is 0.134 to 0.249 dB. In the 100-sample mismatch record at typical, with the spread of each cell parameter from
+100 mismatch instances of gm_cell, the worst cell's DC gain averages 46.3 dB and falls below 40 dB in one sample
+(39.62 dB), and the ripple is 0.205 dB at worst. The record leaves out the MIM capacitors' mismatch and trims at
+150 MHz only, so it may see fewer misses than the transistors' row.
 
 ## Layout
 
