@@ -118,7 +118,7 @@ def performance(values, config, limits):
             if len(samples) != spec["samples"]:
                 raise DatasheetError(f"row {name}: {len(samples)} mismatch samples in the run, {spec['samples']} asked")
             worst = samples[-1] if "max" in spec and "min" not in spec else samples[0]
-            cells = [""] * len(corners) + [f"{_number(worst[1])} ({worst[0].split(' sample ')[1]} of {len(samples)})"]
+            cells = [""] * len(corners) + [f"{_number(worst[1])} (sample {worst[0].split(' sample ')[1]} of {len(samples)})"]
         else:
             wanted = spec.get("corners", corners)
             cells = []

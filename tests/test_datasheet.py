@@ -52,8 +52,8 @@ def test_performance_names_every_row_and_the_worst_sample_either_way(tmp_path, r
     for spec in LIMITS["spec"]:
         assert f"| {spec['name']} |" in table
     rows = {line.split(" | ")[0][2:]: line for line in table.splitlines()}
-    assert "| 11 (1 of 10) |" in rows["dc_gain_mismatch"]        # a lower bound: the least is worst
-    assert "| 15 (5 of 5) |" in rows["ripple_mismatch"]          # an upper bound: the greatest is worst
+    assert "| 11 (sample 1 of 10) |" in rows["dc_gain_mismatch"]        # a lower bound: the least is worst
+    assert "| 15 (sample 5 of 5) |" in rows["ripple_mismatch"]          # an upper bound: the greatest is worst
     assert "model against transistors, extracted biquad_hq" in rows["model_edge"]
     assert rows["bias_startup"].endswith("| schematic |")
     assert rows["edge_low"].endswith("| extracted biquad_hq |")

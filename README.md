@@ -32,10 +32,11 @@ and it filters again within the wake time after `en` rises.
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` on a fresh clone of commit 7e0730b with an empty HOME
-(2026-12-23, 10 min 51 s on eight cores, 71 CPU minutes). It ran every configuration in signoff/:
-`signoff run signoff/biquad_hq.toml` ended SIGNOFF PASS and `signoff run signoff/probiq.toml` ended SIGNOFF OPEN,
-with dc_gain_mismatch and model_edge as the only failing rows, both listed in `signoff/pending`.
+The figures below come from one CI run, `.ci/run` on a fresh clone of commit 9c19ea9 with an empty HOME
+(2026-12-23, 10 min 51 s on eight cores, 73 CPU minutes). It ran the 271 unit tests and every configuration in
+signoff/: `signoff run signoff/biquad_hq.toml` ended SIGNOFF PASS and `signoff run signoff/probiq.toml` ended
+SIGNOFF OPEN, with dc_gain_mismatch as the only failing row, listed in `signoff/pending`. The datasheet
+(doc/datasheet.md) gives every row at every corner from the same run.
 
 biquad_hq is simulated from its extraction in every row. That is Magic's capacitance-only extraction of the drawn
 layout with its parallel fingers merged (`make extraction`, doc/layout.md). The other blocks are hand-written
@@ -65,7 +66,7 @@ unless it names fewer. "Worst" is the worst corner or mismatch sample.
 | vdd2_phase_margin | at least 45 deg | 72.1 deg | 67.8 deg | fast_cold | met |
 | vdd2_gain_margin | at least 10 dB | 27.7 dB | 26.6 dB | fast_cold | met |
 | bias_startup | at most 100 ns | 13.6 ns | 16.6 ns | slow_cold | met |
-| model_edge | at most 3 % | | | | not built, pending |
+| model_edge (150 MHz edge, model against transistors) | at most 3 % | 0.293 % | 0.334 % | fast_hot | met; the noise error is -0.9 to -1.8 % |
 
 In the gm_gain bench, biquad_lq's four cells carry the filter's own mismatch draws, which the bench proves in
 every sample by the DC currents of the cells adding up to zero on each node of the filter (0.0001 uA at most in
@@ -82,38 +83,38 @@ biquad_hq's own configuration, in the same run:
 | hq_peak_shift (extracted against schematic) | -2 to 2 % | 0.32 % | 0.61 % | fast_cold | met |
 | hq_peaking_shift (extracted against schematic) | -0.15 to 0.15 dB | 0.021 dB | 0.025 dB | fast_hot | met |
 
-Both planted faults are caught in the same run. The Vdd1 compensation capacitor at a tenth of its value takes
-vdd1_phase_margin to 31.5 to 40.9 degrees, and one C1 unit of the layout wired to C2 fails LVS. The crossings of
-the corner ranges were run outside CI by `make crossings` at commit 5ad7334, which has the same circuits, and all
-24 binding lines are met there (doc/crossings.md). Not built yet, and listed in `signoff/pending`: the error and
-noise model with its row, its planted fault and its long records, and the datasheet with its record of what
-changed from the 5 V double-poly original.
+The three planted faults are caught in the same run. The Vdd1 compensation capacitor at a tenth of its value
+takes vdd1_phase_margin to 31.5 to 40.9 degrees. biquad_lq's damping cell with its negative input left on the
+section's input still tunes to 150 MHz at every corner, and the model misses the transistors' edge by 12.7 to
+15.1 %. One C1 unit of the layout wired to C2 fails LVS. The crossings of the corner ranges were run outside CI by
+`make crossings` at commit 5ad7334, which has the same circuits, and all 24 binding lines are met there
+(doc/crossings.md). The long records on the model (`make records`, doc/model_records.md) and the datasheet's plots
+(`make plots`, doc/plots.md) are made outside CI too. `signoff/pending` lists dc_gain_mismatch, out of reach after
+three recorded attempts, and the 100 ns wake stretch goal, which gates nothing.
 
 ### Bench CPU time
 
 CPU seconds of each bench run (the bench and its ngspice runs), printed by the bench as `cpu_s` in the same CI
 run. The plan's budget is 150 s for a transient bench (hd3, wake, power, disabled, function, startup, hq_block) and
-90 s for the others.
+90 s for the others, and every run is within it.
 
 | bench | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| edge | 47.2 | 53.4 | 59.4 | 40.3 | 40.2 |
-| ripple | 35.6 | 41.3 | 49.7 | 40.8 | 29.6 |
-| hd3 | 132.9 | 150.7 | 138.0 | 130.2 | 116.5 |
-| gm_gain | 70.1 | 80.7 | 82.0 | 60.8 | 60.9 |
-| wake | 116.2 | 127.1 | 124.2 | 107.6 | 105.6 |
-| noise | 30.0 | 39.1 | 46.0 | 39.9 | 28.9 |
-| power | 36.5 | | | | |
-| disabled | | | | | 8.1 |
-| function | 78.4 | 87.0 | 97.7 | 87.0 | 80.6 |
-| stability | 39.9 | 58.8 | 68.9 | 50.1 | 51.0 |
-| startup | 4.8 | 4.3 | 4.0 | 4.0 | 4.1 |
-| hq_block | 36.1 | 39.4 | 30.8 | 36.6 | 31.2 |
+| edge | 36.9 | 44.9 | 44.9 | 32.8 | 32.8 |
+| ripple | 27.5 | 36.3 | 43.6 | 36.4 | 27.0 |
+| hd3 | 114.1 | 130.7 | 118.8 | 110.3 | 102.7 |
+| gm_gain | 65.4 | 74.8 | 74.2 | 57.8 | 57.6 |
+| wake | 119.5 | 133.2 | 127.5 | 119.0 | 108.7 |
+| noise | 32.4 | 38.9 | 48.7 | 38.9 | 30.7 |
+| power | 37.7 | | | | |
+| disabled | | | | | 8.0 |
+| function | 78.5 | 85.5 | 92.2 | 87.6 | 77.0 |
+| stability | 43.5 | 57.4 | 70.3 | 47.6 | 47.2 |
+| startup | 4.1 | 4.0 | 4.0 | 4.0 | 4.0 |
+| model | 28.8 | 38.2 | 45.1 | 38.7 | 29.0 |
+| hq_block | 32.5 | 35.8 | 29.3 | 33.8 | 28.4 |
 
-The mismatch samples at typical took 29.0 to 31.8 s (ripple) and 61.3 to 70.5 s (gm_gain). hd3 missed its budget
-at slow_cold by 0.7 s in that run, so its record was cut from 400 to 340 ns afterwards. The same bench alone then
-took 121.2 s at fast_cold and 140.0 s at slow_cold, with every HD3 figure within 0.04 dB of the CI run
-(`signoff sim signoff/probiq.toml hd3 --corner NAME`).
+The mismatch samples at typical took 27.0 to 27.7 s (ripple) and 60.9 to 75.7 s (gm_gain).
 
 ### How the benches work
 
