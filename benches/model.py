@@ -10,7 +10,7 @@ import os
 
 import numpy as np
 
-from model import blocks, capacitors
+from model import blocks
 from model import filter as model_filter
 from probiq import filter, measure, ngspice, testbench
 
@@ -45,13 +45,9 @@ def edge_error_pct(model_edge, edge):
 
 def model_of(session, tuned):
     """The model's network of the tuned filter from this session's block simulations, its cells and the drawn sections."""
-    text = session.circuits()
-    drawn = capacitors.drawn_sections(text)
+    drawn, found = blocks.filter_capacitors(session)
     cells = cells_at(session, tuned, drawn)
-    found = capacitors.read(text)
-    values = blocks.kit_capacitors(session, capacitors.parts(found))
-    network = model_filter.probiq(cells, capacitors.valued(found, values), testbench.SOURCE_OHMS,
-                                  testbench.SAMPLER_FARADS, kelvin())
+    network = model_filter.probiq(cells, found, testbench.SOURCE_OHMS, testbench.SAMPLER_FARADS, kelvin())
     return network, cells, drawn
 
 

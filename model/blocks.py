@@ -8,6 +8,7 @@ from probiq import measure
 from probiq.netlist import NetlistError, subcircuits
 from probiq.ngspice import printed
 
+from . import capacitors
 from . import cell as cell_model
 
 SWEEP = "dec 100 1meg 1g"
@@ -122,6 +123,15 @@ def vcm_level(session, vdd1, name="vcm"):
     if not 0 < level < vdd1:
         raise cell_model.ModelError(f"vcm_ref gives {level} V on a {vdd1} V rail")
     return level
+
+
+def filter_capacitors(session):
+    """The drawn sections of the session's netlist, and every capacitor on the filter's nets as (terminal,
+    terminal, farads), the kit's valued at the corner."""
+    text = session.circuits()
+    drawn = capacitors.drawn_sections(text)
+    found = capacitors.read(text)
+    return drawn, capacitors.valued(found, kit_capacitors(session, capacitors.parts(found)))
 
 
 def kit_capacitors(session, parts, name="capacitors"):

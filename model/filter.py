@@ -11,6 +11,7 @@ import math
 import numpy as np
 
 from probiq import measure
+from probiq.filter import PASSBAND_LOW, PASSBAND_SHARE
 
 from .cell import Cell, ModelError
 from .network import Network
@@ -18,8 +19,6 @@ from .network import Network
 BOLTZMANN = 1.380649e-23
 SECTIONS = {"biquad_lq": ("in", "lq1", "mid"), "biquad_hq": ("mid", "hq1", "out")}
 NETS = ("in", "lq1", "mid", "hq1", "out")
-PASSBAND_LOW = 1e6
-PASSBAND_SHARE = 0.8
 CELLS = 4
 
 

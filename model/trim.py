@@ -9,7 +9,7 @@ import numpy as np
 from probiq import testbench
 from probiq.filter import Filter, Response
 
-from . import blocks, capacitors
+from . import blocks
 from . import filter as model_filter
 
 FREQUENCY = np.logspace(6, 9, 301)
@@ -20,10 +20,7 @@ class ModelFilter(Filter):
 
     def __init__(self, session, kelvin, frequency=FREQUENCY, log=print):
         super().__init__(session, log=log)
-        text = session.circuits()
-        self.drawn = capacitors.drawn_sections(text)
-        found = capacitors.read(text)
-        self.capacitors = capacitors.valued(found, blocks.kit_capacitors(session, capacitors.parts(found)))
+        self.drawn, self.capacitors = blocks.filter_capacitors(session)
         self.kelvin = kelvin
         self.frequency = np.asarray(frequency, float)
         self.levels = {}

@@ -14,13 +14,13 @@ from scipy import optimize, signal
 
 from plots import tables
 from probiq import measure
+from probiq.filter import PASSBAND_SHARE
 
 CONFIG = "plots/probiq.toml"
 CORNER = "typical"
 RUNS = ("response", "wake", "noise")
 ORDER = 4
 RIPPLE_DB = 0.1
-PASSBAND_SHARE = 0.8
 SIZE = (8, 5)          # inches, at DPI
 DPI = 100
 COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple")
