@@ -19,6 +19,9 @@ STEP = 0.2e-9
 TAIL = 1e-9
 EDGE_BAND = 0.02
 CM_BAND = 0.02
+# With no input the differential output must settle too, because a wake in which vdd2 lags vdd1 lets the
+# cross-coupled inverters win and the filter rings or latches while the rails already look settled.
+DIFF_BAND = 0.01
 NUDGE = 0.005
 RAILS = ("v(xdut.vdd1)", "v(xdut.vdd2)")
 
@@ -49,21 +52,32 @@ def schedule(gaps, first=FIRST_WAKE, full_on=FULL_ON, gap_on=GAP_ON):
 
 
 def wake_figures(table, wakes, tuned, rail1, rail2):
-    """Wake time, edge and common-mode times and each rail's overshoot of every wake in a record."""
+    """Settling times, rail overshoots and dips and the differential peak of every wake in a record.
+
+    A wake is the latest of the edge, the output common mode and the differential output settling. Each rail's
+    lowest value is taken from en rising until en rises again, so a dip during the turn-off counts too.
+    """
     time = table["time"]
     error = (np.abs(rail1 * (table[RAILS[0]] - tuned.vdd1)) + np.abs(rail2 * (table[RAILS[1]] - tuned.vdd2))) / tuned.edge
     common = (table["v(outp)"] + table["v(outn)"]) / 2
+    differential = table["v(outp)"] - table["v(outn)"]
+    ends = [rise for _, rise, _ in wakes[1:]] + [wakes[-1][2]]
     figures = {}
-    for label, rise, fall in wakes:
+    for (label, rise, fall), end in zip(wakes, ends):
         inside = (time <= fall)
         edge_time = measure.settling_time(time[inside], error[inside], 0.0, EDGE_BAND, rise)
         common_time = measure.settling_time(time[inside], common[inside], tuned.output_cm, CM_BAND, rise)
+        differential_time = measure.settling_time(time[inside], differential[inside], tuned.output_diff, DIFF_BAND, rise)
         figures[label] = {
-            "wake": max(edge_time, common_time),
+            "wake": max(edge_time, common_time, differential_time),
             "edge": edge_time,
             "cm": common_time,
+            "diff": differential_time,
+            "diff_peak": measure.overshoot(time, np.abs(differential - tuned.output_diff), 0.0, rise, fall),
             "vdd1_overshoot": measure.overshoot(time, table[RAILS[0]], tuned.vdd1, rise, fall),
             "vdd2_overshoot": measure.overshoot(time, table[RAILS[1]], tuned.vdd2, rise, fall),
+            "vdd1_min": measure.lowest(time, table[RAILS[0]], rise, end),
+            "vdd2_min": measure.lowest(time, table[RAILS[1]], rise, end),
         }
     return figures
 
@@ -82,10 +96,12 @@ def main():
         figures = wake_figures(table, wakes, tuned, rail1, rail2)
         for label, values in figures.items():
             print(f"wake_{tag}_{label}_ns = {values['wake'] * 1e9:.2f}")
-            print(f"wake_edge_{tag}_{label}_ns = {values['edge'] * 1e9:.2f}")
-            print(f"wake_cm_{tag}_{label}_ns = {values['cm'] * 1e9:.2f}")
-            print(f"vdd1_overshoot_{tag}_{label}_mv = {values['vdd1_overshoot'] * 1e3:.1f}")
-            print(f"vdd2_overshoot_{tag}_{label}_mv = {values['vdd2_overshoot'] * 1e3:.1f}")
+            for part in ("edge", "cm", "diff"):
+                print(f"wake_{part}_{tag}_{label}_ns = {values[part] * 1e9:.2f}")
+            print(f"diff_peak_{tag}_{label}_mv = {values['diff_peak'] * 1e3:.1f}")
+            for rail in ("vdd1", "vdd2"):
+                print(f"{rail}_overshoot_{tag}_{label}_mv = {values[f'{rail}_overshoot'] * 1e3:.1f}")
+                print(f"{rail}_min_{tag}_{label}_mv = {values[f'{rail}_min'] * 1e3:.1f}")
         print(f"wake_{tag}_ns = {measure.worst([values['wake'] for values in figures.values()], 'max') * 1e9:.2f}")
         print(f"edge_per_vdd1_{tag}_mhz_per_v = {rail1 / 1e6:.2f}")
         print(f"edge_per_vdd2_{tag}_mhz_per_v = {rail2 / 1e6:.2f}")
@@ -93,6 +109,9 @@ def main():
     print(f"wake_ns = {measure.worst([values['wake'] for values in found], 'max') * 1e9:.2f}")
     for rail in ("vdd1", "vdd2"):
         print(f"{rail}_overshoot_mv = {measure.worst([values[f'{rail}_overshoot'] for values in found], 'max') * 1e3:.1f}")
+        print(f"{rail}_min_mv = {measure.worst([values[f'{rail}_min'] for values in found], 'min') * 1e3:.1f}")
+    print(f"rail_min_mv = {measure.worst([values[f'{rail}_min'] for values in found for rail in ('vdd1', 'vdd2')], 'min') * 1e3:.1f}")
+    print(f"diff_peak_mv = {measure.worst([values['diff_peak'] for values in found], 'max') * 1e3:.1f}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 

@@ -22,7 +22,8 @@ estimates; the measured ones are in the datasheet and in the sign-off report.
      - blocks edge_high
      - Signal inverters made wider and centred at vdd1 = 1.9 V for 150 MHz at typical. Pass device sized
        for 100 mV dropout. vset1 reaches down to 1.45 V and vset2 to 1.25 V for 120 MHz at fast_cold.
-     - edge bench (edge_low, edge_high) at every corner, and the crossing runs outside CI.
+     - edge bench (edge_low, edge_high) at every corner. The crossing runs outside CI run each block's
+       shortest bench, which for the filter is not the edge bench, so they do not cover these rows.
    * - R2
      - The vdd2 trim offset moves with vset1, while the 40 dB window is only about +-10 mV of vdd2. A
        held offset makes the edge against vset1 peak near 150 MHz, so 180 MHz is never reached, and at
@@ -59,9 +60,12 @@ estimates; the measured ones are in the datasheet and in the sign-off report.
      - At 3 CPU minutes a bench, a full sign-off run (five corners, mismatch samples, the fault at every
        corner) exceeds the 120 minute CI limit on two cores.
      - risks every landing
-     - Transient benches stay under 2.5 CPU minutes and the others under 0.6. Trims evaluate a grid of
-       vset2 values in one ngspice run, and the fault aims at the stability bench.
-     - CPU times recorded from the sign-off run in the datasheet.
+     - Trims evaluate a grid of vset2 values in one ngspice run, and the fault aims at the stability bench.
+       The first budget, 2.5 CPU minutes for a transient bench and 0.6 for the others, did not hold: in the
+       CI run of commit 9c19ea9 gm_gain took up to 74.8 s and stability up to 70.3 s. The budget is now 150 s
+       for a transient bench and 90 s for the others, with the whole CI run under 20 minutes on 8 cores.
+     - CPU time of every bench at every corner, printed by the bench as cpu_s and tabled in the README from
+       the CI run that made it.
    * - R7
      - At g = 3 mS the output noise at fast_hot sits within 10 % of the 400 uVrms limit.
      - margin

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 
 import numpy as np
 
@@ -18,9 +19,18 @@ TRIM_NEAR_ROUNDS = 2
 START_SPAN = 0.1         # of vset1 that one saved operating point serves
 EDGE_TOLERANCE = 0.002   # of the target edge
 TUNING_STEPS = 10
-REGULATION_VOLTS = 0.02
+# A rail counts as regulated while its loop, broken at the sense input, has this much gain at low frequency, so
+# the rail follows its set point and rejects its load to about 3 %. A voltage error alone can't tell a pass
+# device near triode, whose loop has already lost its gain and bandwidth.
+REGULATION_LOOP_DB = 30
+REGULATION_FREQUENCY = 1e3
 PASSBAND_LOW = 1e6
 PASSBAND_SHARE = 0.8
+
+# scan of the top of the range, with vset2 below vset1 while no trim is known
+TOP_STEP = 0.05
+TOP_POINTS = 13
+TOP_OFFSET = 0.05
 
 # starting points of the edge search, from the typical corner
 CENTRE_VSET1 = 1.9
@@ -40,6 +50,7 @@ class Response:
     transfer: np.ndarray
     edge: float = math.nan
     ripple: float = math.inf
+    output_diff: float = math.nan
 
     @property
     def gain_db(self):
@@ -54,9 +65,30 @@ class Response:
             pass
         return self
 
-    @property
-    def regulated(self):
-        return abs(self.vdd1 - self.vset1) < REGULATION_VOLTS and abs(self.vdd2 - self.vset2) < REGULATION_VOLTS
+
+def broken_loops(text):
+    """probiq_loop: probiq with each rail's sense input moved onto its own injection source.
+
+    Each regulator then senses its rail through a 0 V source that carries the AC injection. The sense input is
+    a gate, so voltage injection gives the loop gain directly.
+    """
+    found = re.search(r"(?ims)^\.subckt\s+probiq\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise ngspice.SimulationError("the netlist holds no .subckt probiq")
+    lines = found[0].split("\n")
+    rails = [number for number, line in enumerate(lines) if re.match(r"(?i)x\S*\s.*\srail_pair\b", line)]
+    if len(rails) != 1:
+        raise ngspice.SimulationError(f"probiq holds {len(rails)} rail_pair instances, not one")
+    words = lines[rails[0]].split()
+    if words[9:11] != [words[7], words[8]]:
+        raise ngspice.SimulationError(f"the rails of probiq do not sense their own outputs: {lines[rails[0]]}")
+    words[9:11] = ["sense1_loop", "sense2_loop"]
+    lines[rails[0]] = " ".join(words)
+    lines[0] = re.sub(r"(?i)^\.subckt\s+probiq\b", ".subckt probiq_loop", lines[0])
+    lines.insert(1, f"VLOOP1 sense1_loop {words[7]} DC 0 AC {{loop1}}")
+    lines.insert(2, f"VLOOP2 sense2_loop {words[8]} DC 0 AC {{loop2}}")
+    lines[-1] = ".ends probiq_loop"
+    return "\n".join(lines)
 
 
 class Filter:
@@ -95,7 +127,8 @@ class Filter:
             control.append(f"alter VSET2 dc = {vset2:.6g}")
             if operating:
                 control += ["op", f"let rail1_{number} = v(xdut.vdd1)", f"let rail2_{number} = v(xdut.vdd2)",
-                            f"let outcm_{number} = (v(outp) + v(outn)) / 2", f"print rail1_{number} rail2_{number} outcm_{number}"]
+                            f"let outcm_{number} = (v(outp) + v(outn)) / 2", f"let outdiff_{number} = v(outp) - v(outn)",
+                            f"print rail1_{number} rail2_{number} outcm_{number} outdiff_{number}"]
             control += ["ac dec 100 1meg 1g", "let transfer = (v(outp) - v(outn)) / (v(sp) - v(sn))",
                         f"wrdata {name}_{number}.txt real(transfer) imag(transfer)", "destroy all"]
         text = self.session.run(name, self.netlist(vset1, vset2_values[0]), "\n".join(control))
@@ -104,6 +137,8 @@ class Filter:
             table = measure.read_table(self.session.path(f"{name}_{number}.txt"), ["frequency", "real(transfer)", "imag(transfer)"])
             levels = [printed(text, f"{level}_{number}") if operating else math.nan for level in ("rail1", "rail2", "outcm")]
             response = Response(vset1, vset2, *levels, table["frequency"], table["real(transfer)"] + 1j * table["imag(transfer)"])
+            if operating:
+                response.output_diff = printed(text, f"outdiff_{number}")
             found.append(response.measured())
         return found
 
@@ -111,7 +146,9 @@ class Filter:
         """The vset2 of the flattest passband at this vset1, never above vset1.
 
         Once the bench has trimmed, the offset vset1 - vset2 of the nearest earlier trim centres a narrow
-        first grid. A best point on an end of that grid sends the search back to the whole span.
+        first grid. A best point on an end of that grid sends the search back to the whole span. A trim that ends on
+        vset1 or on the low end of the whole span says so in its log line, because the flattest passband may lie
+        beyond it.
         """
         best = None
         if self.trimmed:
@@ -129,8 +166,21 @@ class Filter:
             raise tuning.TuningError(f"no vset2 from {low:.3f} to {vset1:.3f} V gives a lowpass at vset1 = {vset1:.3f} V")
         best = self.responses(vset1, [best.vset2], operating=True)[0]
         self.trimmed[vset1] = best
-        self.log(f"trim vset1 {vset1:.4f} V: vset2 {best.vset2:.4f} V, edge {best.edge / 1e6:.2f} MHz, ripple {best.ripple:.3f} dB")
+        bound = self.bound(best)
+        self.log(f"trim vset1 {vset1:.4f} V: vset2 {best.vset2:.4f} V, edge {best.edge / 1e6:.2f} MHz, ripple {best.ripple:.3f} dB"
+                 + (f", stopped at the bound {bound}" if bound else ""))
         return best
+
+    @staticmethod
+    def bound(response):
+        """The bound of the trim's search on which a trimmed response's vset2 lies, as text, or None inside them."""
+        # within 1 uV, because the grid's last point is summed up and can miss its end by a rounding error
+        if response.vset2 >= response.vset1 - 1e-6:
+            return "vset2 = vset1"
+        low = max(VSET2_LOW, response.vset1 - TRIM_SPAN)
+        if response.vset2 <= low + 1e-6:
+            return f"vset2 = {low:.4f} V"
+        return None
 
     def _flattest(self, vset1, low, high, rounds):
         seen = {}
@@ -168,6 +218,50 @@ class Filter:
         self.log(f"tuned to {edge_hz / 1e6:.1f} MHz: vset1 {response.vset1:.4f} V, vset2 {response.vset2:.4f} V, "
                  f"edge {response.edge / 1e6:.3f} MHz, ripple {response.ripple:.3f} dB")
         return response
+
+    def loop_netlist(self, vset1, vset2, rail):
+        """The testbench with both regulator loops broken and the injection on this rail's loop."""
+        return "\n".join([broken_loops(self.session.circuits()), f".param loop1={int(rail == 1)} loop2={int(rail == 2)}",
+                          testbench.netlist(vset1, vset2, cell="probiq_loop"), self.start(vset1, vset2)])
+
+    def loop_gains(self, points):
+        """Low-frequency loop gain in dB of both regulators at each (vset1, vset2), one run for each rail."""
+        self.tried += 1
+        gains = []
+        for rail in (1, 2):
+            name = f"loops{self.tried}_{rail}"
+            control = []
+            for number, (vset1, vset2) in enumerate(points):
+                control += [f"alter VSET1 dc = {vset1:.6g}", f"alter VSET2 dc = {vset2:.6g}",
+                            f"ac lin 1 {REGULATION_FREQUENCY:g} {REGULATION_FREQUENCY:g}",
+                            f"let loop{number} = db(-v(xdut.vdd{rail}) / v(xdut.sense{rail}_loop))", f"print loop{number}"]
+            text = self.session.run(name, self.loop_netlist(*points[0], rail), "\n".join(control))
+            gains.append([printed(text, f"loop{number}") for number in range(len(points))])
+        return list(zip(*gains))
+
+    def regulated(self, vset1, vset2):
+        """Whether both rails regulate at these set points, judged by their loop gain, and the two gains."""
+        gains = self.loop_gains([(vset1, vset2)])[0]
+        return min(gains) >= REGULATION_LOOP_DB, gains
+
+    def top_of_range(self):
+        """The trimmed response at the highest vset1 of the range where both rails regulate.
+
+        The scan steps down from the top of the range with vset2 a little below vset1 and trims only where both
+        loops keep their gain. The first trim that still regulates is taken.
+        """
+        values = [VSET1_RANGE[1] - TOP_STEP * number for number in range(TOP_POINTS)]
+        gains = self.loop_gains([(vset1, vset1 - TOP_OFFSET) for vset1 in values])
+        for vset1, (loop1, loop2) in zip(values, gains):
+            if min(loop1, loop2) < REGULATION_LOOP_DB:
+                self.log(f"vset1 {vset1:.3f} V out of regulation: loop gains {loop1:.1f} and {loop2:.1f} dB")
+                continue
+            response = self.trim(vset1)
+            regulated, (loop1, loop2) = self.regulated(response.vset1, response.vset2)
+            if regulated:
+                return response
+            self.log(f"vset1 {vset1:.3f} V out of regulation once trimmed: loop gains {loop1:.1f} and {loop2:.1f} dB")
+        raise tuning.TuningError("no vset1 in the top of the range keeps both rails in regulation")
 
     def noise(self, tuned):
         """Differential output noise density (V/sqrt(Hz)) of the tuned filter from .noise, up to twice its edge."""

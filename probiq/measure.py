@@ -229,12 +229,21 @@ def time_below(t, y, level, start):
 
 def overshoot(t, y, final, start, stop):
     """Highest excursion of y above final from start to stop, negative if y stays below final."""
+    return float(_window(t, y, start, stop).max() - final)
+
+
+def lowest(t, y, start, stop):
+    """Lowest value of y from start to stop."""
+    return float(_window(t, y, start, stop).min())
+
+
+def _window(t, y, start, stop):
+    """Samples of y from start to stop, both ends interpolated."""
     t, y = _curve(t, y, "transient record")
     if not t[0] <= start < stop <= t[-1]:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the record ({t[0]:.4g} to {t[-1]:.4g} s)")
     inside = (t > start) & (t < stop)
-    values = np.concatenate((np.interp([start, stop], t, y), y[inside]))
-    return float(values.max() - final)
+    return np.concatenate((np.interp([start, stop], t, y), y[inside]))
 
 
 def _inside(t, start):

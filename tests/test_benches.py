@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from benches.stability import broken_netlist
 from benches.wake import schedule, wake_figures
 from probiq import testbench
+from probiq.filter import broken_loops
 from probiq.measure import MeasureError
 from probiq.ngspice import SimulationError, cpu_seconds, nodesets, printed
 
@@ -37,9 +37,9 @@ def test_printed_rejects_missing_or_garbled_values(text):
 
 # loop break for the stability bench
 
-def test_broken_netlist_moves_sense_onto_the_injection_sources():
+def test_broken_loops_moves_sense_onto_the_injection_sources():
     text = open(f"{CASES}/probiq_top.sp").read()
-    broken = broken_netlist(text)
+    broken = broken_loops(text)
     lines = broken.split("\n")
     assert lines[0].startswith(".subckt probiq_loop ")
     assert lines[-1] == ".ends probiq_loop"
@@ -50,14 +50,14 @@ def test_broken_netlist_moves_sense_onto_the_injection_sources():
     assert sum(line.endswith("rail_pair") for line in lines) == 1
 
 
-def test_broken_netlist_needs_rails_that_sense_themselves():
-    with pytest.raises(SystemExit):
-        broken_netlist(open(f"{CASES}/probiq_top_sensed_apart.sp").read())
+def test_broken_loops_needs_rails_that_sense_themselves():
+    with pytest.raises(SimulationError):
+        broken_loops(open(f"{CASES}/probiq_top_sensed_apart.sp").read())
 
 
-def test_broken_netlist_needs_the_top_level():
-    with pytest.raises(SystemExit):
-        broken_netlist(".subckt gm_cell inp inn outp outn vdd1 vdd2 vssa\n.ends gm_cell\n")
+def test_broken_loops_needs_the_top_level():
+    with pytest.raises(SimulationError):
+        broken_loops(".subckt gm_cell inp inn outp outn vdd1 vdd2 vssa\n.ends gm_cell\n")
 
 
 # testbench
@@ -135,19 +135,21 @@ def test_wake_schedule_puts_each_gap_between_wakes():
 
 
 class Tuned:
-    vdd1, vdd2, output_cm, edge = 1.9, 1.86, 0.95, 150e6
+    vdd1, vdd2, output_cm, output_diff, edge = 1.9, 1.86, 0.95, 0.002, 150e6
 
 
 def wake_record(rise, overshoot1, delay):
-    """Two wakes: vdd1 a first-order rise with a bump, vdd2 and the common mode already settled."""
+    """Two wakes: vdd1 a first-order rise with a bump, vdd2, the common mode and the differential settled."""
     time = np.linspace(0, 400e-9, 8001)
     vdd1 = np.full_like(time, Tuned.vdd1)
     for start in rise:
         after = time >= start + delay
         vdd1[after] = Tuned.vdd1 * (1 - np.exp(-(time[after] - start - delay) / 10e-9))
         vdd1[after] += overshoot1 * np.exp(-((time[after] - start - delay - 100e-9) / 5e-9) ** 2)
+    outp = np.full_like(time, Tuned.output_cm + Tuned.output_diff / 2)
+    outn = np.full_like(time, Tuned.output_cm - Tuned.output_diff / 2)
     return {"time": time, "v(xdut.vdd1)": vdd1, "v(xdut.vdd2)": np.full_like(time, Tuned.vdd2),
-            "v(outp)": np.full_like(time, Tuned.output_cm), "v(outn)": np.full_like(time, Tuned.output_cm)}
+            "v(outp)": outp, "v(outn)": outn}
 
 
 def test_wake_figures_time_each_wake_in_its_own_window():
@@ -160,15 +162,73 @@ def test_wake_figures_time_each_wake_in_its_own_window():
         assert figures[label]["vdd1_overshoot"] == pytest.approx(0.03, abs=2e-4)
         assert figures[label]["vdd2_overshoot"] == pytest.approx(0.0)
         assert figures[label]["cm"] == 0.0
+        assert figures[label]["diff"] == 0.0
+        assert figures[label]["diff_peak"] == pytest.approx(0.0)
         # the bump holds vdd1 outside the band until it has decayed to 6.67 mV
         bump_end = 100e-9 + 5e-9 * math.sqrt(math.log(0.03 / band))
         assert figures[label]["edge"] == pytest.approx(bump_end, abs=0.5e-9)
         assert figures[label]["wake"] == figures[label]["edge"]
 
 
+def ringing(time, start, peak, until):
+    """A 150 MHz ring of this peak from start that decays to a thousandth of it at until."""
+    after = time >= start
+    decay = (until - start) / math.log(1000)
+    wave = np.zeros_like(time)
+    wave[after] = peak * np.exp(-(time[after] - start) / decay) * np.sin(2 * np.pi * 150e6 * (time[after] - start))
+    return wave
+
+
+def test_wake_waits_for_the_common_mode_and_the_differential_output():
+    wakes = [("full", 20e-9, 200e-9)]
+    band = 0.02 * Tuned.edge / 450e6
+    bump_end = 100e-9 + 5e-9 * math.sqrt(math.log(0.03 / band))
+
+    # the common mode settles last: 60 mV that decays with 20 ns reaches the 20 mV band after 22 ns
+    table = wake_record([20e-9], 0.03, 0.0)
+    lag = 60e-3 * np.exp(-(table["time"] - 120e-9) / 20e-9) * (table["time"] >= 120e-9)
+    table["v(outp)"] = table["v(outp)"] + lag
+    table["v(outn)"] = table["v(outn)"] + lag
+    figures = wake_figures(table, wakes, Tuned, 450e6, -250e6)["full"]
+    assert figures["cm"] == pytest.approx(100e-9 + 20e-9 * math.log(3), abs=0.2e-9)
+    assert figures["cm"] > figures["edge"] == pytest.approx(bump_end, abs=0.5e-9)
+    assert figures["diff"] == 0.0
+    assert figures["wake"] == figures["cm"]
+
+    # the differential output rings last, about a constant offset that the band is centred on
+    table = wake_record([20e-9], 0.03, 0.0)
+    ring = ringing(table["time"], 60e-9, 0.5, 200e-9)
+    table["v(outp)"] = table["v(outp)"] + ring / 2
+    table["v(outn)"] = table["v(outn)"] - ring / 2
+    figures = wake_figures(table, wakes, Tuned, 450e6, -250e6)["full"]
+    assert figures["diff_peak"] == pytest.approx(np.abs(ring).max(), rel=1e-3)
+    assert 0.4 < figures["diff_peak"] < 0.5
+    assert figures["diff"] > figures["edge"] and figures["cm"] == 0.0
+    assert figures["wake"] == figures["diff"]
+    # the ring's envelope falls under 10 mV, 1/50 of its peak, (200 - 60) ns ln 50 / ln 1000 after it starts
+    assert figures["diff"] == pytest.approx(40e-9 + 140e-9 * math.log(50) / math.log(1000), abs=4e-9)
+
+
+def test_wake_takes_each_rails_lowest_value_through_the_gap_after_it():
+    table = wake_record([20e-9, 220e-9], 0.0, 0.0)
+    dip = np.exp(-((table["time"] - 205e-9) / 2e-9) ** 2)
+    table["v(xdut.vdd2)"] = table["v(xdut.vdd2)"] - (Tuned.vdd2 + 0.03) * dip
+    table["v(xdut.vdd1)"] = table["v(xdut.vdd1)"] - 0.05 * np.exp(-((table["time"] - 225e-9) / 1e-9) ** 2)
+    wakes = [("full", 20e-9, 200e-9), ("off20", 220e-9, 400e-9)]
+    figures = wake_figures(table, wakes, Tuned, 450e6, -250e6)
+    # the vdd2 dip falls in the gap, so it belongs to the first wake; the vdd1 notch to the second
+    assert figures["full"]["vdd2_min"] == pytest.approx(-0.03, abs=1e-3)
+    assert figures["off20"]["vdd2_min"] == pytest.approx(Tuned.vdd2, abs=1e-3)
+    assert figures["off20"]["vdd1_min"] < figures["full"]["vdd1_min"]
+
+
 def test_wake_figures_fail_on_a_wake_that_does_not_settle():
     table = wake_record([20e-9], 0.0, 0.0)
     table["v(xdut.vdd1)"][table["time"] > 190e-9] = 1.5
+    with pytest.raises(MeasureError, match="still outside"):
+        wake_figures(table, [("full", 20e-9, 200e-9)], Tuned, 450e6, -250e6)
+    table = wake_record([20e-9], 0.0, 0.0)
+    table["v(outp)"] = table["v(outp)"] + ringing(table["time"], 147e-9, 0.5, 400e-9)
     with pytest.raises(MeasureError, match="still outside"):
         wake_figures(table, [("full", 20e-9, 200e-9)], Tuned, 450e6, -250e6)
 

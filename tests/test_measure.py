@@ -6,7 +6,7 @@ import pytest
 from scipy import signal
 
 from probiq.measure import (MeasureError, band_noise_rms, dc_gain_db, edge_hz, harmonic_dbc,
-                            loop_margins, lowpass_peaking_db, mean_over, overshoot, peak, peaking_db,
+                            loop_margins, lowest, lowpass_peaking_db, mean_over, overshoot, peak, peaking_db,
                             read_table, ripple_db, settling_time, time_below, tone, tone_gain_db, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -535,3 +535,23 @@ def test_overshoot_refuses():
         overshoot(t, np.array([0.0, 1.0, 2.0]), 1.9, 10.0, 10.0)
     with pytest.raises(MeasureError, match="NaN"):
         overshoot(t, np.array([0.0, np.nan, 2.0]), 1.9, 0.0, 20.0)
+
+
+def test_lowest_finds_a_dip_below_ground():
+    t = np.linspace(0, 100e-9, 2001)
+    rise = np.where(t > 20e-9, 1.9 * (1 - np.exp(-(t - 20e-9) / 10e-9)), 0.0)
+    rail = rise - 0.12 * np.exp(-((t - 8e-9) / 3e-9) ** 2)
+    assert lowest(t, rail, 0.0, 100e-9) == pytest.approx(-0.12, abs=1e-4)
+    assert lowest(t, rail, 50e-9, 100e-9) == pytest.approx(rail[t >= 50e-9].min())
+
+
+def test_lowest_in_either_order_and_its_window():
+    t = np.array([0.0, 10, 20, 30, 40])
+    assert lowest(t, np.array([1.0, -0.02, -0.05, 0.5, 1.0]), 0.0, 40.0) == pytest.approx(-0.05)
+    assert lowest(t, np.array([1.0, -0.05, -0.02, 0.5, 1.0]), 0.0, 40.0) == pytest.approx(-0.05)
+    # the window's ends are interpolated, so a dip just outside it is not counted
+    assert lowest(t, np.array([1.0, -0.05, 1.0, 1.0, 1.0]), 20.0, 40.0) == pytest.approx(1.0)
+    with pytest.raises(MeasureError, match="not inside"):
+        lowest(t, np.array([0.0, 1.0, 2.0, 3.0, 4.0]), 5.0, 50.0)
+    with pytest.raises(MeasureError, match="NaN"):
+        lowest(t, np.array([0.0, np.nan, 2.0, 3.0, 4.0]), 0.0, 40.0)

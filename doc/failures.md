@@ -15,9 +15,9 @@ and 1.9 V, and 48 and 17 mA at 2.9 V. The self-connected inverters 4 and 5 are a
 6, so they carry as much current. The Vdd2 regulator was sized for this load, with a 400 um pass device against
 1000 um for Vdd1.
 
-**The trim offset moves far less than the plan's 0.3 V per volt of vset1.** In the sign-off run at typical,
-vset1 - vset2 is 29, 38 and 47 mV at the 120, 150 and 180 MHz tunings (gm_gain bench) and 142 mV at
-vset1 = 2.9 V (edge bench). The trim still spans 0.4 V below vset1 on its first grid, so the measured offset only
+**The trim offset moves far less than the plan's 0.3 V per volt of vset1.** In the CI run of commit 9c19ea9
+(biquad_hq extracted) at typical, vset1 - vset2 is 29.8, 39.9 and 51.0 mV at the 120, 150 and 180 MHz tunings
+(gm_gain bench) and 137 mV at the top of the edge bench's range. The trim still spans 0.4 V below vset1 on its first grid, so the measured offset only
 sets how narrow a later trim may start.
 
 ## Regulators
@@ -44,8 +44,8 @@ gate capacitance (about 2.5 pF in the loop) was as large as the capacitor, so a 
 unity-gain frequency. The planted fault went uncaught in a sign-off run of that design, with 48 to 56 degrees of
 phase margin. A sound regulator has its compensation capacitor set the dominant pole. The Vdd1 capacitor is now
 15 pF, and the error amplifier is built of three identical slices so that its transconductance and slew current
-rise with it while every bias point stays where it was. In the sign-off run the unity-gain frequency is 11 to
-13 MHz, and the fault takes the phase margin to 26 to 36 degrees at every corner.
+rise with it while every bias point stays where it was. In the CI run of commit 9c19ea9 the fault takes the
+phase margin to 31.5 to 40.9 degrees at every corner.
 
 **With the 15 pF capacitor and the first start tail, wake grew to 98 to 183 ns** (the regulator's own wake deck),
 because a 0.5 um start tail can't pull the 17.5 pF gate node far in 30 ns, and afterwards the amplifier slews it
