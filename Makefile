@@ -6,7 +6,6 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-BENCHES := edge ripple hd3 gm_gain wake noise power disabled function stability startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # a Python that has the klayout module
@@ -32,9 +31,23 @@ signoff: setup extraction
 
 test: pytest signoff
 
-# every bench once at the typical corner, printing its rows; a missed row fails the target after all have run
+# every bench of signoff/probiq.toml once at the typical corner, side by side on up to JOBS cores with one ngspice
+# thread each, each bench's log printed whole when it ends; a failed bench or a missed row fails the target after
+# all have run. BENCHES picks a subset, for example make typical BENCHES="model startup".
+TYPICAL := build/typical
+JOBS ?= $(shell nproc)
+BENCHES ?= $(shell awk '/^\[/ {section = $$0} section == "[[bench]]" && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' signoff/probiq.toml)
+
 typical: setup extraction
-	@status=0; for bench in $(BENCHES); do echo "== $$bench"; signoff sim signoff/probiq.toml $$bench --corner typical --samples 0 || status=1; done; exit $$status
+	rm -rf $(TYPICAL) && mkdir -p $(TYPICAL)
+	@$(MAKE) --no-print-directory -k -j$(JOBS) --output-sync=target $(BENCHES:%=$(TYPICAL)/%.log) || \
+		{ echo "typical: failed: $$(cd $(TYPICAL) && ls *.failed | sed 's/\.failed$$//' | tr '\n' ' ')"; exit 1; }
+
+# the whole log is kept in a file and printed once the run ends, so that parallel runs do not interleave
+$(TYPICAL)/%.log:
+	@signoff sim signoff/probiq.toml $* --corner typical --samples 0 --out $(TYPICAL)/$* > $@ 2>&1 || touch $(TYPICAL)/$*.failed
+	@echo "== $*"; cat $@
+	@test ! -e $(TYPICAL)/$*.failed
 
 # each block's shortest bench once at every crossing of the corner ranges, two runs at a time, then the record
 # in doc/crossings.md; a missed or failed line fails the target after the record is written
@@ -83,9 +96,9 @@ RECORDS_CONFIG := records/model.toml
 records: setup extraction
 	rm -rf $(RECORDS) && mkdir -p $(RECORDS)
 	date -u '+%Y-%m-%d %H:%M UTC' > $(RECORDS)/started
-	$(MAKE) --no-print-directory -j2 $$($(PYTHON) -m probiq.records runs $(RECORDS))
+	$(MAKE) --no-print-directory -j2 $$($(PYTHON) -m model.records runs $(RECORDS))
 	$(MAKE) --no-print-directory $(RECORDS)/samples/model_mismatch.log
-	$(PYTHON) -m probiq.records record $(RECORDS) --commit "$$(git describe --always --dirty)" \
+	$(PYTHON) -m model.records record $(RECORDS) --commit "$$(git describe --always --dirty)" \
 		--date "$$(cat $(RECORDS)/started)" --output doc/model_records.md
 
 # signoff runs the two samples at once, so this run is made alone

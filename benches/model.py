@@ -2,7 +2,9 @@
 
 The transistor filter is tuned and trimmed first. One gm_cell is then simulated at its rails and common mode (for
 a drawn section, as the extraction holds its transistors), the kit capacitors at the corner, and the model
-predicts the response and the output noise from those parameters and the netlist's capacitors.
+predicts the response and the output noise from those parameters and the netlist's capacitors. The model then
+trims vdd2 on its own at the transistors' vdd1, and a trim of either kind that stopped on a bound of its search
+is counted in trim_at_bound.
 """
 
 import math
@@ -12,6 +14,7 @@ import numpy as np
 
 from model import blocks
 from model import filter as model_filter
+from model.trim import ModelFilter
 from probiq import filter, measure, ngspice, testbench
 
 EDGE = 150e6
@@ -65,6 +68,10 @@ def main():
     predicted = model_filter.predict(network, tuned.frequency, testbench.SOURCE_OHMS)
     noisy = model_filter.predict(network, noise_frequency, testbench.SOURCE_OHMS)
 
+    model = ModelFilter(session, kelvin(), log=lambda line: print(f"model {line}"))
+    model_trim = model.trim(tuned.vdd1)
+    bounds = [bound for bound in (bench.bound(tuned), model.bound(model_trim)) if bound]
+
     error = math.copysign(edge_error_pct(predicted.edge, tuned.edge), predicted.edge - tuned.edge)
     noise = measure.band_noise_rms(noise_frequency, noise_density, NOISE_LOW, tuned.edge)
     model_noise = noisy.noise_rms(NOISE_LOW, tuned.edge)
@@ -87,12 +94,16 @@ def main():
             continue
         print(f"cell_{kind}g_ms = {cell.g * 1e3:.4f}")
         print(f"cell_{kind}go_us = {cell.go * 1e6:.4f}")
+        print(f"cell_{kind}go_edge_us = {cell.admittance([tuned.edge])[0, 1, 1].real * 1e6:.4f}")
         print(f"cell_{kind}c_in_ff = {cell.c_in * 1e15:.2f}")
         print(f"cell_{kind}c_out_ff = {cell.c_out * 1e15:.2f}")
         print(f"cell_{kind}c_forward_ff = {cell.c_forward * 1e15:.2f}")
         print(f"cell_{kind}c_reverse_ff = {cell.c_reverse * 1e15:.2f}")
     print(f"vset1_v = {tuned.vset1:.4f}")
     print(f"vset2_v = {tuned.vset2:.4f}")
+    print(f"vdd2_v = {tuned.vdd2:.4f}")
+    print(f"model_vdd2_v = {model_trim.vdd2:.4f}")
+    print(f"trim_at_bound = {int(bool(bounds))}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 

@@ -1,7 +1,7 @@
 """Parameters of many gm_cell instances in one deck, and the model's nominal filter, at a 150 MHz edge.
 
 Under a mismatch header every instance carries its own draws, so the instances give the spread of each cell
-parameter. The nominal run gives the model's nominal cells, capacitors and trim. probiq/records.py draws the
+parameter. The nominal run gives the model's nominal cells, capacitors and trim. model/records.py draws the
 model's mismatch samples from both.
 """
 
@@ -9,9 +9,9 @@ import os
 from pathlib import Path
 
 from benches.model import kelvin
-from model import blocks, mismatch
+from model import blocks, mismatch, records
 from model.trim import ModelFilter
-from probiq import ngspice, records
+from probiq import ngspice
 
 EDGE = 150e6
 INSTANCES = 50

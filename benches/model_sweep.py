@@ -3,8 +3,9 @@
 import numpy as np
 
 from benches.model import kelvin
+from model import records
 from model.trim import ModelFilter
-from probiq import ngspice, records, tuning
+from probiq import ngspice, tuning
 from probiq.filter import VSET1_RANGE
 
 STEP = 0.05

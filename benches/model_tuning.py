@@ -1,8 +1,9 @@
 """The model tuned to 120, 150 and 180 MHz: edge, ripple, DC gain, group delay and the response."""
 
 from benches.model import kelvin
+from model import records
 from model.trim import ModelFilter
-from probiq import ngspice, records, tuning
+from probiq import ngspice, tuning
 
 EDGES = (120e6, 150e6, 180e6)
 

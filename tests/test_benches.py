@@ -1,4 +1,7 @@
 import math
+import resource
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -103,6 +106,20 @@ def test_cpu_seconds_counts_work_done_here():
     while cpu_seconds() - before < 0.05:
         total += sum(range(1000))
     assert 0.05 <= cpu_seconds() - before < 1.0
+
+
+def own_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def test_cpu_seconds_counts_a_finished_child_process():
+    # the child spins for 0.3 s of its own CPU time, as an ngspice run would burn it
+    spin = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3:\n    pass\n"
+    before, own = cpu_seconds(), own_seconds()
+    subprocess.run([sys.executable, "-c", spin], check=True)
+    children = (cpu_seconds() - before) - (own_seconds() - own)
+    assert 0.3 <= children < 1.5
 
 
 # en patterns

@@ -10,16 +10,27 @@ ROOT = Path(__file__).parent.parent
 CONFIG = tomllib.loads((ROOT / "signoff/probiq.toml").read_text())
 LIMITS = tomllib.loads((ROOT / "signoff/probiq.limits.toml").read_text())
 CORNERS = [corner["name"] for corner in LIMITS["corner"]]
+LIMITS_BY_NAME = {spec["name"]: spec for spec in LIMITS["spec"]}
+
+
+def worst_sample(spec, reverse):
+    return spec["samples"] - 1 if reverse else 2
 
 
 def run_values(reverse=False):
-    """A value for every row at every corner it asks for, and rising mismatch samples (or falling ones)."""
+    """A value for every row at every corner it asks for, and mismatch samples listed in rising order (or falling).
+
+    The sample values rise with the sample number, so both ends hold the extremes, and the worst (least for a min
+    row, greatest for a max row) is moved to a middle sample that changes with the order."""
     lines = ["row,where,value,unit,netlist"]
     for number, spec in enumerate(LIMITS["spec"]):
         if spec.get("samples"):
             samples = list(range(1, spec["samples"] + 1))
             for sample in (reversed(samples) if reverse else samples):
-                lines.append(f"{spec['name']},typical sample {sample},{10 + sample},x,schematic")
+                value = 20 + sample / 10
+                if sample == worst_sample(spec, reverse):
+                    value = 30 if "min" not in spec else 10
+                lines.append(f"{spec['name']},typical sample {sample},{value},x,schematic")
         else:
             for corner in spec.get("corners", CORNERS):
                 lines.append(f"{spec['name']},{corner},{number + 0.5},x,schematic")
@@ -52,8 +63,10 @@ def test_performance_names_every_row_and_the_worst_sample_either_way(tmp_path, r
     for spec in LIMITS["spec"]:
         assert f"| {spec['name']} |" in table
     rows = {line.split(" | ")[0][2:]: line for line in table.splitlines()}
-    assert "| 11 (sample 1 of 10) |" in rows["dc_gain_mismatch"]        # a lower bound: the least is worst
-    assert "| 15 (sample 5 of 5) |" in rows["ripple_mismatch"]          # an upper bound: the greatest is worst
+    assert "min" in LIMITS_BY_NAME["dc_gain_mismatch"] and "max" in LIMITS_BY_NAME["ripple_mismatch"]
+    worst = {name: worst_sample(LIMITS_BY_NAME[name], reverse) for name in ("dc_gain_mismatch", "ripple_mismatch")}
+    assert f"| 10 (sample {worst['dc_gain_mismatch']} of 10) |" in rows["dc_gain_mismatch"]
+    assert f"| 30 (sample {worst['ripple_mismatch']} of 5) |" in rows["ripple_mismatch"]
     assert "model against transistors, extracted biquad_hq" in rows["model_edge"]
     assert rows["bias_startup"].endswith("| schematic |")
     assert rows["edge_low"].endswith("| extracted biquad_hq |")

@@ -1,3 +1,4 @@
+import ast
 import dataclasses
 import math
 from pathlib import Path
@@ -119,6 +120,46 @@ def test_fit_returns_the_parameters_that_made_the_data():
         assert getattr(found, name) == pytest.approx(getattr(made, name), rel=1e-9), name
 
 
+def test_fit_keeps_the_conductance_rise_over_the_band():
+    # Re(y22) rising as f^2 from 0.72 uS, to 3.96 uS at 150 MHz, as the cell's output loss does
+    frequency = np.logspace(6, 9, 301)
+    made = Cell(g=3.9e-3, go=0.72e-6, c_in=190e-15, c_out=750e-15, c_forward=-1.2e-15, c_reverse=35e-15)
+    y11, y12, y21, y22 = synthetic(made, frequency)
+    y22 = y22 + 3.24e-6 * (frequency / 150e6) ** 2
+    found = fit(frequency, y11, y12, y21, y22, None, None, 4e8)
+    assert found.go == pytest.approx(0.72e-6 + 3.24e-6 / 150 ** 2, rel=1e-9)
+    at = found.admittance([150e6, 1e6])
+    assert at[0, 1, 1].real == pytest.approx(3.96e-6, rel=2e-3)
+    assert at[1, 1, 1].real == pytest.approx(found.go, rel=1e-9)
+    assert at[0, 1, 0].real == pytest.approx(3.9e-3, rel=1e-9)
+    assert at[0, 1, 1].imag == pytest.approx(made.admittance([150e6])[0, 1, 1].imag, rel=1e-9)
+    with pytest.raises(ModelError, match="conductance wanted"):
+        found.admittance([2e9])
+
+
+def test_a_conductance_rise_loads_the_section_as_a_higher_go_would():
+    frequency = np.array([1e3, 1e12])
+    rise = np.zeros((2, 2, 2))
+    rise[:, 1, 1] = 1e-5
+    risen = dataclasses.replace(ideal(), rise_frequency=frequency, conductance_rise=rise)
+    f0, _ = model_filter.ideal_section(1e-3, 4e-12, 1e-12)
+    found = section(risen, 4e-12, 1e-12, True).transfer([f0], 1e3, "in", "out")[0]
+    lossy = section(ideal(go=1e-5), 4e-12, 1e-12, True).transfer([f0], 1e3, "in", "out")[0]
+    assert found == pytest.approx(lossy, rel=1e-12)
+    assert abs(found) < abs(section(ideal(), 4e-12, 1e-12, True).transfer([f0], 1e3, "in", "out")[0])
+
+
+@pytest.mark.parametrize("frequency, rise", [
+    (np.array([1e6, 1e9]), None),                          # values missing
+    (np.array([1e6, 1e9]), np.zeros((3, 2, 2))),           # a frequency without its matrix
+    (np.array([1e9, 1e6]), np.zeros((2, 2, 2))),           # falling frequencies
+    (np.array([1e6, 1e9]), np.full((2, 2, 2), np.nan)),
+])
+def test_a_garbled_conductance_rise_fails(frequency, rise):
+    with pytest.raises(ModelError):
+        dataclasses.replace(ideal(), rise_frequency=frequency, conductance_rise=rise)
+
+
 def test_fit_refuses_a_reversed_cell_and_garbled_data():
     frequency = np.logspace(6, 9, 31)
     made = dict(g=3.9e-3, go=1e-6, c_in=190e-15, c_out=750e-15, c_forward=0.0, c_reverse=35e-15,
@@ -224,3 +265,23 @@ def test_spice_numbers(text, value):
 def test_garbled_spice_numbers_fail(text):
     with pytest.raises(NetlistError):
         number(text)
+
+
+# structure
+
+def imported(path):
+    names = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            names |= {alias.name.split(".")[0] for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and node.level == 0:
+            names.add(node.module.split(".")[0])
+    return names
+
+
+def test_the_bench_library_imports_neither_the_model_nor_the_benches():
+    library = sorted((Path(__file__).parent.parent / "probiq").glob("*.py"))
+    assert len(library) > 5
+    for path in library:
+        assert not imported(path) & {"model", "benches"}, path.name
+    assert "model" in imported(Path(__file__).parent.parent / "benches" / "model_sweep.py")

@@ -1,7 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
+from probiq.filter import TRIM_SPAN, VSET2_LOW, Filter, Response
 from probiq.tuning import TuningError, grid_minimum, secant_search
 
 
@@ -182,10 +184,11 @@ def test_grid_parabola_edges_inside_range():
     assert all(1.25 <= point <= 2.0 for grid in ripple.grids for point in grid)
 
 
-@pytest.mark.parametrize("values", [[3.0, 1.0, 2.0], [2.0, 1.0, 3.0]])
-def test_grid_picks_least_either_order(values):
-    x, value = grid_minimum(lambda xs: values, 0.0, 1.0, 3, 1)
-    assert (x, value) == (0.5, 1.0)
+@pytest.mark.parametrize("values, where", [([3.0, 1.0, 2.0, 4.0, 5.0], 0.25), ([5.0, 4.0, 2.0, 1.0, 3.0], 0.75)])
+def test_grid_picks_least_either_order(values, where):
+    # the least lies in a different middle point in each order, and the greatest never at an end
+    x, value = grid_minimum(lambda xs: values, 0.0, 1.0, 5, 1)
+    assert (x, value) == (where, 1.0)
 
 
 def test_grid_infinite_points_lose():
@@ -205,3 +208,56 @@ def test_grid_refuses():
         grid_minimum(lambda xs: [math.inf] * len(xs), 0.0, 1.0, 5, 1)
     with pytest.raises(TuningError, match="values for a grid"):
         grid_minimum(lambda xs: xs[:-1], 0.0, 1.0, 5, 1)
+
+
+# trim bounds
+
+class RippleFilter(Filter):
+    """Filter with its AC runs replaced by a ripple that is a function of vset2 alone."""
+
+    def __init__(self, ripple):
+        self.lines = []
+        super().__init__(session=None, log=self.lines.append)
+        self.ripple = ripple
+
+    def responses(self, vset1, vset2_values, operating=False):
+        found = []
+        for vset2 in vset2_values:
+            response = Response(vset1, vset2, vset1, vset2, 1.0, np.array([1e6]), np.array([1.0 + 0j]))
+            response.edge, response.ripple = 150e6, self.ripple(vset2)
+            found.append(response)
+        return found
+
+
+@pytest.mark.parametrize("ripple, bound", [
+    (lambda vset2: 0.1 + abs(vset2 - 1.86), None),
+    (lambda vset2: 2.0 - vset2, "vset2 = vset1"),                  # flatter with every step up
+    (lambda vset2: vset2, f"vset2 = {1.9 - TRIM_SPAN:.4f} V"),       # flatter with every step down
+])
+def test_trim_says_when_it_stops_on_a_bound(ripple, bound):
+    bench = RippleFilter(ripple)
+    trimmed = bench.trim(1.9)
+    assert Filter.bound(trimmed) == bound
+    assert ("stopped at the bound" in bench.lines[-1]) == (bound is not None)
+    if bound:
+        assert bench.lines[-1].endswith(f"stopped at the bound {bound}")
+    else:
+        assert trimmed.vset2 == pytest.approx(1.86, abs=2e-3)
+
+
+def test_trim_bound_from_a_narrow_grid_and_at_the_lowest_vset2():
+    # the second trim starts from the first one's offset, and its narrow grid reaches vset1
+    bench = RippleFilter(lambda vset2: 0.1 + abs(vset2 - 1.86))
+    bench.trim(1.9)
+    bench.ripple = lambda vset2: 3.0 - vset2
+    assert Filter.bound(bench.trim(1.92)) == "vset2 = vset1"
+    assert "stopped at the bound vset2 = vset1" in bench.lines[-1]
+    low = RippleFilter(lambda vset2: vset2)
+    assert Filter.bound(low.trim(1.5)) == f"vset2 = {VSET2_LOW:.4f} V"
+
+
+@pytest.mark.parametrize("vset2, bound", [(1.9, "vset2 = vset1"), (1.9 - 1e-7, "vset2 = vset1"), (1.899, None),
+                                          (1.9 - TRIM_SPAN, f"vset2 = {1.9 - TRIM_SPAN:.4f} V"), (1.502, None)])
+def test_trim_bound_is_read_within_a_microvolt(vset2, bound):
+    response = Response(1.9, vset2, 1.9, vset2, 1.0, np.array([1e6]), np.array([1.0 + 0j]))
+    assert Filter.bound(response) == bound
