@@ -135,14 +135,16 @@ def performance(values, config, limits):
 
 
 def tuning(run, corners):
-    """vset1 and the vset2 trim offset at 120, 150 and 180 MHz at each corner, from the gain bench's tunings."""
-    lines = ["| corner | " + " | ".join(f"vset1 at {edge} MHz (V) | vset1 - vset2 (mV)" for edge in TUNINGS) + " |",
-             "|---|" + "---|---|" * len(TUNINGS)]
+    """vset1 and the vset2 trim offset at 120, 150 and 180 MHz at each corner, from the gain bench's tunings, and
+    the highest vset1 at which both rails regulate, with its edge, from the edge bench."""
+    lines = ["| corner | " + " | ".join(f"vset1 at {edge} MHz (V) | vset1 - vset2 (mV)" for edge in TUNINGS) +
+             " | highest regulated vset1 (V) | edge there (MHz) |", "|---|" + "---|---|" * (len(TUNINGS) + 1)]
     for corner in corners:
         cells = []
         for edge in TUNINGS:
             cells += [f"{figure(run, 'gm_gain', corner, f'vset1_{edge}_v'):.3f}",
                       f"{figure(run, 'gm_gain', corner, f'trim_offset_{edge}_mv'):.1f}"]
+        cells += [f"{figure(run, 'edge', corner, 'vset1_high_v'):.2f}", f"{figure(run, 'edge', corner, 'f3db_high_mhz'):.1f}"]
         lines.append(f"| {corner} | {' | '.join(cells)} |")
     return "\n".join(lines)
 
@@ -150,7 +152,8 @@ def tuning(run, corners):
 def wake(run, corners):
     """The longest wake at each tuning and corner over the off times that the bench covers."""
     lines = ["| corner | " + " | ".join(f"wake at {edge} MHz (ns)" for edge in TUNINGS) +
-             " | largest rail overshoot (mV) |", "|---|" + "---|" * (len(TUNINGS) + 1)]
+             " | largest rail overshoot (mV) | lowest rail (mV) | largest differential peak (mV) |",
+             "|---|" + "---|" * (len(TUNINGS) + 3)]
     for corner in corners:
         found = printed(Path(run) / "spec" / "wake" / corner / "command.log")
         cells = []
@@ -161,7 +164,11 @@ def wake(run, corners):
         overshoots = [value for name, value in found.items() if re.fullmatch(r"vdd[12]_overshoot_\w+_mv", name)]
         if not overshoots:
             raise DatasheetError(f"wake at {corner} printed no rail overshoot")
-        lines.append(f"| {corner} | {' | '.join(cells)} | {max(overshoots):.1f} |")
+        for name in ("rail_min_mv", "diff_peak_mv"):
+            if name not in found:
+                raise DatasheetError(f"wake at {corner} printed no {name}")
+        lines.append(f"| {corner} | {' | '.join(cells)} | {max(overshoots):.1f} | {found['rail_min_mv']:.1f} | "
+                     f"{found['diff_peak_mv']:.1f} |")
     off = printed(Path(run) / "spec" / "disabled" / DISABLED_CORNER / "command.log")
     if "turn_off_ns" not in off or "disabled_ua" not in off:
         raise DatasheetError(f"disabled at {DISABLED_CORNER} printed no turn_off_ns or disabled_ua")

@@ -44,7 +44,9 @@ def write_run(folder, values=None):
         for bench, text in (("gm_gain", "".join(f"vset1_{edge}_v = {1.5 + number / 10 + int(edge) / 1000}\n"
                                                  f"trim_offset_{edge}_mv = {int(edge) / 5}\n" for edge in datasheet.TUNINGS)),
                             ("wake", "".join(f"wake_{edge}_ns = {int(edge) / 2 + number}\nvdd1_overshoot_{edge}_full_mv = 12\n"
-                                             for edge in datasheet.TUNINGS) + "vdd2_overshoot_150_off10_mv = 23.3\n"),
+                                             for edge in datasheet.TUNINGS) + "vdd2_overshoot_150_off10_mv = 23.3\n"
+                                     f"rail_min_mv = {-5 - number}\ndiff_peak_mv = {40 + number}\n"),
+                            ("edge", f"vset1_high_v = {2.9 - number / 20}\nf3db_high_mhz = {250 - number}\n"),
                             ("model", "".join(f"{name} = {index + number / 10}\n"
                                               for index, (name, _, _) in enumerate(datasheet.MODEL_FIGURES)))):
             path = folder / "spec" / bench / corner / "command.log"
@@ -98,10 +100,10 @@ def test_garbled_values_fail(tmp_path, text):
 def test_tuning_wake_and_model_tables_read_each_corner(tmp_path):
     run = write_run(tmp_path / "run")
     tuning = datasheet.tuning(run, CORNERS)
-    assert "| typical | 1.620 | 24.0 | 1.650 | 30.0 | 1.680 | 36.0 |" in tuning
+    assert "| typical | 1.620 | 24.0 | 1.650 | 30.0 | 1.680 | 36.0 | 2.90 | 250.0 |" in tuning
     assert "| fast_hot | 2.020 | 24.0 |" in tuning
     wake = datasheet.wake(run, CORNERS)
-    assert "| slow_cold | 61.0 | 76.0 | 91.0 | 23.3 |" in wake
+    assert "| slow_cold | 61.0 | 76.0 | 91.0 | 23.3 | -6.0 | 41.0 |" in wake
     assert "falls to 0.0454 uA, 217 ns after en falls" in wake
     model = datasheet.model(run, CORNERS)
     assert "| slow_hot | 0.20 | 1.20 | 2.20 |" in model
@@ -116,6 +118,15 @@ def test_a_figure_that_a_bench_did_not_print_fails(tmp_path):
     log.write_text("vset1_150_v = many\n")
     with pytest.raises(DatasheetError):
         datasheet.tuning(run, CORNERS)
+    log = run / "spec" / "wake" / "fast_cold" / "command.log"
+    log.write_text(log.read_text().replace("diff_peak_mv", "diff_peak"))
+    with pytest.raises(DatasheetError, match="diff_peak_mv"):
+        datasheet.wake(run, CORNERS)
+    log.write_text(log.read_text().replace("diff_peak", "diff_peak_mv"))
+    fresh = write_run(tmp_path / "fresh")
+    (fresh / "spec" / "edge" / "slow_cold" / "command.log").unlink()
+    with pytest.raises(DatasheetError, match="slow_cold"):
+        datasheet.tuning(fresh, CORNERS)
     (run / "spec" / "disabled" / "fast_hot" / "command.log").write_text("disabled_ua = 0.05\n")
     with pytest.raises(DatasheetError, match="turn_off_ns"):
         datasheet.wake(run, CORNERS)
