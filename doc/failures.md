@@ -176,6 +176,22 @@ before the three analysed cycles, while the filter settles within a few ns. The 
 after 40 ns, and the bench took 140.0 s at slow_cold and 121.2 s at fast_cold, with HD3 within 0.04 dB of the
 longer record (`signoff sim signoff/probiq.toml hd3`).
 
+**The failure notes quoted figures that their run did not give.** The trim offsets were given as 29, 38, 47 and
+142 mV and the compensation fault's phase margin as 26 to 36 degrees, against 29.8, 39.9, 51.0 and 137 mV and 31.5
+to 40.9 degrees in the CI run of commit 9c19ea9 that they stood for. The plan review table pointed to CPU times "in
+the datasheet" that were in the README, against a 36 s budget that gm_gain and stability exceeded, and said that
+the crossing runs covered the edge rows, which they do not run. Each figure now names its run and commit.
+
+**Three tests could not catch what they guarded.** The datasheet's worst-sample test and the tuning grid's test put
+the worst value at the same place in both orders, so code that picked by position passed. The wake test settled
+the common mode at once, so a wake figure without its common-mode term passed. The CPU-time test could not fail
+and did not show that ngspice's own CPU was counted. The worst value now sits in a middle sample that moves with
+the order, for a min row and a max row, the wake tests have records whose common mode or differential output
+settles last, and the CPU-time test counts a child that burns 0.3 s of CPU.
+
+**The long records imported upwards.** probiq/records.py imported model/ while model/ imports probiq/. The records
+moved to model/records.py, and a test fails if a module of probiq/ imports model/ or benches/.
+
 **ngspice's meas with `when` on a vector made by `let` returned 0** instead of failing. Every crossing, settling
 time and margin is measured in Python (probiq/measure.py), with its own tests.
 
@@ -364,3 +380,18 @@ shared trim moves by 2.9 mV sigma. The two shares are not in conflict at ten tra
 leaves out the MIM capacitors' mismatch, which moves each section's Q and with it the trim, and it trims at
 150 MHz only, where the transistor row takes the worst of three tunings. Either can add misses that the model's
 record does not see, and neither was tried here.
+
+**The model's edge sat a steady 0.3 % high.** It took each cell's conductances at 1 MHz only, while Re(y22) of
+the schematic cell rises from 0.72 to 3.93 uS at 150 MHz at typical (17.34 to 20.76 uS at fast_hot). The model
+now takes the real parts of all four Y parameters over the band from the same AC runs, and the DC gain still uses
+the 1 MHz value. The edge error went from 0.293 to 0.112 % at typical, 0.334 to 0.123 % at fast_hot and 0.278 to
+0.111 % at slow_hot (`signoff sim signoff/probiq.toml model`, schematic with biquad_hq extracted, with the
+model of commit 1377ef0). The y22 rise accounts for 0.17 of the 0.18 % gained at typical. The mismatch record
+of `make records` still draws cells whose conductances hold over frequency, and it has not been run again.
+
+**A trim that ended on its bound said nothing.** In the planted damping-input fault the transistor trim stopped at
+vset2 = vset1 at every tuning (1.9000, 1.9500 and 1.9251 V at typical, with 5.2 dB of ripple), and no log line or
+figure said so. A trim that ends on either bound of its search now says so in its log line, and the model bench
+prints trim_at_bound, which the project's row model_trim_bound holds at 0. The fault's run at typical gives
+trim_at_bound 1 and model_edge 13.74 % (a patched copy of biquad_lq through `signoff sim`), and the fault is
+judged on model_edge alone.
