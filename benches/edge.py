@@ -8,7 +8,7 @@ def main():
     low = bench.trim(filter.VSET1_RANGE[0])
     regulated, gains = bench.regulated(low.vset1, low.vset2)
     if not regulated:
-        raise SystemExit(f"rails out of regulation at vset1 = {low.vset1} V: loop gains {gains[0]:.1f} and {gains[1]:.1f} dB")
+        raise SystemExit(f"rails out of regulation at vset1 = {low.vset1} V: {filter.loop_text(gains)}")
     high = bench.top_of_range()
     _, top_gains = bench.regulated(high.vset1, high.vset2)
 
@@ -19,8 +19,9 @@ def main():
     print(f"vset1_low_v = {low.vset1:.4f}")
     print(f"vset1_high_v = {high.vset1:.4f}")
     print(f"vdd1_high_error_mv = {(high.vdd1 - high.vset1) * 1e3:.2f}")
-    for rail, gain in zip((1, 2), top_gains):
-        print(f"vdd{rail}_high_loop_db = {gain:.2f}")
+    for rail, low, unity in zip((1, 2), top_gains[:2], top_gains[2:]):
+        print(f"vdd{rail}_high_loop_db = {low:.2f}")
+        print(f"vdd{rail}_high_loop_5mhz_db = {unity:.2f}")
     print(f"ngspice_runs = {bench.session.runs}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 

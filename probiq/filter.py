@@ -19,11 +19,12 @@ TRIM_NEAR_ROUNDS = 2
 START_SPAN = 0.1         # of vset1 that one saved operating point serves
 EDGE_TOLERANCE = 0.002   # of the target edge
 TUNING_STEPS = 10
-# A rail counts as regulated while its loop, broken at the sense input, has this much gain at low frequency, so
-# the rail follows its set point and rejects its load to about 3 %. A voltage error alone can't tell a pass
-# device near triode, whose loop has already lost its gain and bandwidth.
+# A rail counts as regulated while its loop, broken at the sense input, has at least 30 dB of gain at low
+# frequency and still has gain at 5 MHz, about half the unity-gain frequency at the lightest load. A voltage
+# error alone can't tell a pass device near triode, whose loop has already lost its gain and bandwidth.
 REGULATION_LOOP_DB = 30
 REGULATION_FREQUENCY = 1e3
+REGULATION_UNITY = 5e6
 PASSBAND_LOW = 1e6
 PASSBAND_SHARE = 0.8
 
@@ -89,6 +90,18 @@ def broken_loops(text):
     lines.insert(2, f"VLOOP2 sense2_loop {words[8]} DC 0 AC {{loop2}}")
     lines[-1] = ".ends probiq_loop"
     return "\n".join(lines)
+
+
+def regulating(gains):
+    """Whether loop gains (low1, low2, unity1, unity2) in dB count as both rails in regulation."""
+    low1, low2, unity1, unity2 = gains
+    return min(low1, low2) >= REGULATION_LOOP_DB and min(unity1, unity2) >= 0
+
+
+def loop_text(gains):
+    low1, low2, unity1, unity2 = gains
+    return (f"loop gains {low1:.1f} and {low2:.1f} dB at {REGULATION_FREQUENCY:g} Hz, "
+            f"{unity1:.1f} and {unity2:.1f} dB at {REGULATION_UNITY:g} Hz")
 
 
 class Filter:
@@ -225,7 +238,11 @@ class Filter:
                           testbench.netlist(vset1, vset2, cell="probiq_loop"), self.start(vset1, vset2)])
 
     def loop_gains(self, points):
-        """Low-frequency loop gain in dB of both regulators at each (vset1, vset2), one run for each rail."""
+        """Loop gain in dB of both regulators at low frequency and at REGULATION_UNITY, at each (vset1, vset2).
+
+        One run for each rail. The result holds (low1, low2, unity1, unity2) for each point. The sweep has three
+        points because ngspice's linear sweep of two points makes only one.
+        """
         self.tried += 1
         gains = []
         for rail in (1, 2):
@@ -233,16 +250,17 @@ class Filter:
             control = []
             for number, (vset1, vset2) in enumerate(points):
                 control += [f"alter VSET1 dc = {vset1:.6g}", f"alter VSET2 dc = {vset2:.6g}",
-                            f"ac lin 1 {REGULATION_FREQUENCY:g} {REGULATION_FREQUENCY:g}",
-                            f"let loop{number} = db(-v(xdut.vdd{rail}) / v(xdut.sense{rail}_loop))", f"print loop{number}"]
+                            f"ac lin 3 {REGULATION_FREQUENCY:g} {REGULATION_UNITY:g}",
+                            f"let loop = db(-v(xdut.vdd{rail}) / v(xdut.sense{rail}_loop))",
+                            f"let low{number} = loop[0]", f"let unity{number} = loop[2]", f"print low{number} unity{number}"]
             text = self.session.run(name, self.loop_netlist(*points[0], rail), "\n".join(control))
-            gains.append([printed(text, f"loop{number}") for number in range(len(points))])
-        return list(zip(*gains))
+            gains.append([(printed(text, f"low{number}"), printed(text, f"unity{number}")) for number in range(len(points))])
+        return [(low1, low2, unity1, unity2) for (low1, unity1), (low2, unity2) in zip(*gains)]
 
     def regulated(self, vset1, vset2):
-        """Whether both rails regulate at these set points, judged by their loop gain, and the two gains."""
+        """Whether both rails regulate at these set points, judged by their loops, and the four gains."""
         gains = self.loop_gains([(vset1, vset2)])[0]
-        return min(gains) >= REGULATION_LOOP_DB, gains
+        return regulating(gains), gains
 
     def top_of_range(self):
         """The trimmed response at the highest vset1 of the range where both rails regulate.
@@ -252,15 +270,15 @@ class Filter:
         """
         values = [VSET1_RANGE[1] - TOP_STEP * number for number in range(TOP_POINTS)]
         gains = self.loop_gains([(vset1, vset1 - TOP_OFFSET) for vset1 in values])
-        for vset1, (loop1, loop2) in zip(values, gains):
-            if min(loop1, loop2) < REGULATION_LOOP_DB:
-                self.log(f"vset1 {vset1:.3f} V out of regulation: loop gains {loop1:.1f} and {loop2:.1f} dB")
+        for vset1, point in zip(values, gains):
+            if not regulating(point):
+                self.log(f"vset1 {vset1:.3f} V out of regulation: {loop_text(point)}")
                 continue
             response = self.trim(vset1)
-            regulated, (loop1, loop2) = self.regulated(response.vset1, response.vset2)
+            regulated, point = self.regulated(response.vset1, response.vset2)
             if regulated:
                 return response
-            self.log(f"vset1 {vset1:.3f} V out of regulation once trimmed: loop gains {loop1:.1f} and {loop2:.1f} dB")
+            self.log(f"vset1 {vset1:.3f} V out of regulation once trimmed: {loop_text(point)}")
         raise tuning.TuningError("no vset1 in the top of the range keeps both rails in regulation")
 
     def noise(self, tuned):

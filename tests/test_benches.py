@@ -8,7 +8,7 @@ import pytest
 
 from benches.wake import schedule, wake_figures
 from probiq import testbench
-from probiq.filter import broken_loops
+from probiq.filter import REGULATION_LOOP_DB, broken_loops, regulating
 from probiq.measure import MeasureError
 from probiq.ngspice import SimulationError, cpu_seconds, nodesets, printed
 
@@ -257,3 +257,16 @@ def test_a_block_takes_the_place_of_probiq():
     assert not any(line.endswith(" probiq") for line in lines)
     assert lines.index(block[0]) + 1 == lines.index(block[1])
     assert ".option rshunt=1e12" in lines and "CLP outp 0 2e-13" in lines
+
+
+# regulation by the loop
+
+def test_regulation_needs_gain_at_low_frequency_and_at_five_megahertz_on_both_rails():
+    assert regulating((65.0, 60.0, 12.0, 8.0))
+    # one rail short of low-frequency gain, either rail
+    assert not regulating((REGULATION_LOOP_DB - 0.5, 60.0, 12.0, 8.0))
+    assert not regulating((60.0, REGULATION_LOOP_DB - 0.5, 12.0, 8.0))
+    # plenty of gain at 1 kHz but unity below 5 MHz, either rail, as a pass device near triode gives
+    assert not regulating((58.6, 60.0, -2.0, 8.0))
+    assert not regulating((60.0, 58.6, 8.0, -2.0))
+    assert regulating((REGULATION_LOOP_DB, REGULATION_LOOP_DB, 0.0, 0.0))
