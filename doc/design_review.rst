@@ -195,3 +195,99 @@ column are from the schematic unless they say extracted, and name their runs.
        model_edge reads 12.7 to 15.1 % (`signoff run signoff/probiq.toml --only faults` at commit 05cfec0).
      - hq_peak_shift and hq_peaking_shift at every corner, the current check of the gain bench, and the model
        fault against model_edge.
+
+Review of the drawn design
+--------------------------
+
+The landing with biquad_hq drawn and extracted was reviewed on a fresh clone of its CI run, by reading that run's
+wake, edge and operating-point records, the netlists, the model, the documents and the tests. The figures in the
+fix column name their runs, and are from the transistors with biquad_hq extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Every wake pulled both rails below ground for 6 to 28 ns after en, through the Miller capacitor while the
+       discharge switch had let go and the pass device was not yet on (-155.3 mV on vdd1 and -134.4 mV on vdd2
+       at slow_cold, wake bench of commit b945d3f on the circuits of 9de4ee0).
+     - reliability
+     - Each rail is clamped to vssa while en is low and on each wake until its pass device conducts (480 um on
+       vdd1, 240 um on vdd2). The Miller plate stays parked at vdda, because a plate parked at the pass device's
+       threshold dragged the gate down after short gaps. The lowest rail is now -9.4 to -14.6 mV over the five corners (wake bench on the circuits of commit 9ce5d2c).
+     - wake, which prints each rail's lowest value from en rising until the next rise, and the project's row
+       rail_dip (at least -20 mV) at every corner.
+   * - W2
+     - vdd2 lagged vdd1 by up to 1.27 V during the start, the cross-coupled inverters won, and the differential
+       output with no input reached 1322 mV at slow_cold and 180 MHz and settled within 10 mV only 112 ns after
+       en, while the wake figure read only the rails and the common mode (same run as W1).
+     - the filter is not working when the wake row says it is
+     - wake_ns is the latest of the edge, the common mode and the differential output settling within 10 mV of
+       its operating point. Both rails ramp at the same rate from their own set points, and the differential
+       peak is now 1.5 to 3.3 mV, inside the 10 mV band at every corner (same runs).
+     - wake (figures wake_diff_* and diff_peak_mv), and the unit tests with records whose common mode or
+       differential output settles last.
+   * - W3
+     - At slow_hot the 180 MHz tuning needed vset1 = 2.53 V, where the 1000 um pass device was near triode and
+       the vdd1 loop's unity gain fell to 4.1 MHz, and edge_high was counted at 2.75 V with vdd1 8.9 mV low through
+       a 20 mV tolerance.
+     - margin on edge_high and wake; a false datasheet line
+     - The vdd1 pass device is 2500 um with 22 pF of compensation and four amplifier slices, and keeps 65.4 dB
+       and 9.7 MHz at 2.54 V and slow_hot. A rail counts as regulated only while its loop has at least 30 dB at
+       1 kHz and gain at 5 MHz. The highest regulated vset1 is 2.65 V at slow_hot (3.0 V, 191.9 MHz there) and the whole range up to 2.9 V at typical (3.3 V) (edge bench of commit e349ae9).
+     - edge (vset1_high_v and the loop gains there), and the stability bench's third load at the top of the
+       regulated range at every corner.
+   * - W4
+     - The worst wake, 173.6 ns at slow_hot and 180 MHz, was the start loop creeping below its target through a
+       PMOS-only switch until the one-shot timed out.
+     - blocks wake_stretch
+     - Three recorded attempts (design failure notes): a transmission gate for the start switch, a comparator
+       trip closer to vset (dropped), and a slower error amplifier tail at the start with wider start pairs. The
+       worst wake is now 91.5 ns (slow_hot, 180 MHz), 49.8 to 91.5 ns over the five corners (same runs as W1), and wake_stretch is met.
+     - wake and wake_stretch at every corner.
+   * - W5
+     - With en tied high, a supply ramp over 10 us gave no start pulse, and the start latches powered up in
+       either state.
+     - start-up from a real supply
+     - Not repaired yet. A power-on reset in bias_gen, en gated by a supply detector that drives the one-shot and both regulators, was built and met the start-up row from the three ramps at slow_cold and fast_cold, but it left the whole filter's enabled operating point unsolvable at fast_cold and slow_hot, so the wake bench could not run. It is listed as pending.
+     - signoff/pending (power_on_reset). The start-up bench still ramps the supply over 20 ns only.
+   * - W6
+     - dc_gain_mismatch is missed in one sample, because the passband trim places the cells' mean conductance.
+     - the one binding row missed
+     - Not repaired here. The master that sets vdd2 from the filter's own cells takes it over (architecture,
+       Master and on-chip tuning).
+     - dc_gain_mismatch, pending with its figure.
+   * - W7
+     - The model took each cell's conductance at 1 MHz only, about half of its steady +0.3 % edge error, and in
+       the model fault's run the trim stopped at vset2 = vset1 with nothing saying so.
+     - model margin; a silent bound
+     - The model takes the real parts of the cell's Y parameters over the band, and its edge error went from
+       0.293 to 0.112 % at typical (model bench, commit 1377ef0). A trim that ends on a bound says so, and the
+       model bench prints trim_at_bound.
+     - model_edge, and the project's row model_trim_bound (at most 0) at every corner. The fault's run judges
+       model_edge alone.
+   * - W8
+     - The design failure notes quoted trim offsets and the compensation fault's phase margin that their run did
+       not give, R6 pointed to CPU times in the datasheet against a bound that gm_gain and stability exceeded, and
+       R1 said the crossings covered the edge rows.
+     - honesty of the record
+     - Each figure now names its run and commit, and R1 and R6 say what covers them.
+     - the documents, read at the next review.
+   * - W9
+     - The worst-pick tests of the datasheet and the tuning put the worst value at the same place in both orders,
+       the wake test settled the common mode at once, and the CPU-time test could not fail.
+     - tests that could not catch what they guard
+     - The worst value sits in a middle sample that moves with the order, for a min row and a max row. The wake
+       tests settle the common mode or the differential output last. The CPU-time test counts a child that
+       burns 0.3 s of CPU.
+     - the unit tests.
+   * - W10
+     - probiq/records.py imported model/ while model/ imports probiq/.
+     - structure
+     - The long records moved to model/records.py.
+     - a unit test that fails if a module of probiq/ imports model/ or benches/.

@@ -52,7 +52,7 @@ because a 0.5 um start tail can't pull the 17.5 pF gate node far in 30 ns, and a
 at only about 14 mV/ns. The start tail was widened to 3 um. A 4 um tail overshot vdd1 by 300 to 400 mV at the fast
 corners and settled later, so 3 um gave the best worst case.
 
-**vdd2 dips while vdd1 is still low (open).** The cross-coupled PMOS devices of the cells conduct backwards from
+**vdd2 dipped while vdd1 was still low (closed by the equal ramps in Wake-up).** The cross-coupled PMOS devices of the cells conduct backwards from
 the outputs into vdd1, so Vdd2 sees a heavy load until vdd1 comes up. In the regulator's own wake deck vdd2 dips
 74 to 120 mV below its final value at fast_cold. The wake row still holds (117.9 ns at worst in the sign-off run).
 Holding the Vdd2 start amplifier until vdd1 follows is the likely fix and has not been tried.
@@ -278,25 +278,88 @@ tried as well, and both overshot by more than 100 mV at fast_cold.
 the Miller capacitor's free plate at vdda recharges it from vdda while the rail discharges, and the 4 um
 discharge device took a few hundred ns. The discharge device is now 16 um.
 
-**vdd2 rides on vdd1 (open).** When vdd1 comes up first, the cells lift vdd2 to within about 10 mV of vdd1, so
+**vdd2 rode on vdd1 (closed by the equal ramps below).** When vdd1 comes up first, the cells lift vdd2 to within about 10 mV of vdd1, so
 vdd2 peaks near vdd1's level instead of vset2, which lies 30 to 65 mV lower. The regulator can't sink current,
 and vdd2 returns only as the cells draw it down. In the gap deck at slow_cold vdd2 peaked 45 mV above its final
 value after 20 ns off, before the start path was reworked. The final wake runs put vdd2's worst overshoot at
 35 mV (fast_cold). A sink on vdd2 for the start window was not tried, because its end would step the load.
 
-**vdd1 overshoots when vdd2 arrives late (open).** At slow_cold and 180 MHz vdd2 ramps about 0.7 V behind
+**vdd1 overshot when vdd2 arrived late (closed by the equal ramps below).** At slow_cold and 180 MHz vdd2 ramps about 0.7 V behind
 vdd1. While vdd2 is low the cells load vdd1 heavily, the error amplifier lowers vdd1's pass gate to match, and
 when vdd2 comes up the load drops faster than the gate can follow. vdd1 overshoots by 44 mV and decays over
 about 60 ns, which sets the slow_cold wake (`signoff sim signoff/probiq.toml wake --corner slow_cold`). A faster
 vdd2 ramp (2.2 um start tail) cut it to 32 mV in the first-wake deck but let vdd2 overshoot by 46 mV at
 fast_cold and 120 MHz, so the tail stays at 1.8 um.
 
-**The rails dip below ground as the wake begins (open).** In the plot run of the wake at typical and 150 MHz
+**The rails dipped below ground as the wake began (closed by the clamp below).** In the plot run of the wake at typical and 150 MHz
 (`make plots` at commit e8f07e1, biquad_hq extracted), vdd1 falls to -0.138 V about 7 ns after en rises, vdd2 to
 -0.117 V at about 17 ns and the output common mode to -0.054 V, before the start ramps lift them. That is well
 short of forward-biasing a junction at 27 C, and the wake still ends in 97.7 ns, but the cause (most likely the
 pull-down and the pass gate coupling through the rails' decoupling as en switches) has not been traced, and no
 bench bounds it.
+
+The notes below come from the repair of the drawn design's wake. Figures marked "deck" come from whole-filter
+decks run outside sign-off on the corner models with the working circuits, the others from the wake bench
+(`signoff sim signoff/probiq.toml wake --corner ...`) on the circuits of commit 9ce5d2c with the bias generator
+of commit e349ae9.
+
+**Every wake pulled both rails below ground.** With the circuits of 9de4ee0 the wake bench at slow_cold read
+vdd1 down to -155.3 mV and vdd2 to -134.4 mV after en (bench of commit b945d3f). The discharge switch let go on
+the en edge while the pre-slew dragged the pass gate and the Miller plate down, and the Miller capacitor coupled
+about a fifth of that onto the floating rail. The discharge device is now a clamp that holds the rail at vssa
+while en is low and on each wake until the pass device conducts. A 16 um clamp still let vdd1 reach -92 mV and
+64 um -58 mV at slow_hot and 180 MHz, and 240 um left -26 mV at fast_cold (deck), so it is 480 um on vdd1 and
+240 um on vdd2. The lowest rail is now -9.4 to -14.6 mV over the five corners.
+
+**Parking the Miller plate at the pass device's threshold did not work.** A diode-parked plate is pulled back to
+vdda by the wide Miller switch's leakage anyway, and after 30 ns off the low plate dragged the gate down, the
+rails rose 2 V in 5 ns, the error amplifier's bias collapsed and vset1 fell to 1.72 V, with vdd2 176 mV over its
+final value (deck, slow_cold, 120 MHz). The plate stays parked at vdda, and the clamp alone keeps the rail down.
+
+**The filter rang or latched while it woke.** With the circuits of 9de4ee0 the differential output with no input
+reached 1322 mV at slow_cold and 180 MHz (968 mV at 150 MHz) and settled within 10 mV only 112 ns after en
+(bench of commit b945d3f). vdd2 lagged vdd1 by up to 1.27 V, and the cells' cross-coupled inverters on vdd1 won
+over the self-connected ones on vdd2. Starting vdd2 from vdd1 left it behind, because the NMOS start pair does
+nothing below about 1 V: vdd2 stayed under 0.3 V until vdd1 reached 1.4 V, and the output rang up to 1.7 V at
+slow_hot and 180 MHz (deck). A floor taken from nbias was too weak. The two rails now ramp at the same rate from
+their own set points (70 to 84 mV/ns on vdd1 and 76 to 98 mV/ns on vdd2, with vdd2's start tail raised from 1.8
+to 5 um), and the differential peak is 1.5 to 3.3 mV over the five corners, always inside the 10 mV band.
+
+**A glitch dropped the vdd2 clamp as the wake began.** boost's rising edge coupled through the replica's
+pull-down and cleared the pull-down latch for a moment at fast_cold, and vdd2 reached -48.7 mV (deck). The
+latch's clear now comes from release.
+
+**The strong clamp empties the rail faster than the gate and the plate recovered.** With the clamp the rail falls
+in about 2 ns when en falls, and after 10 ns off the plate still sat at 0.2 V and the gate at 2.4 V. The next wake
+overshot vdd2 by 377 mV and vdd1 by 158 mV (deck, slow_cold, 150 MHz). The plate and gate pull-ups are now 40 and
+60 um on vdd1 (20 and 20 um on vdd2), so every wake after a gap starts like one from full discharge. The supply
+current with en low now falls under 5 uA 20.3 ns after en falls at fast_hot (217 ns before).
+
+**The vdd1 loop lost its gain and bandwidth at the top of the range.** At slow_hot and 180 MHz (vset1 2.54 V) the
+1000 um pass device had 0.46 V across it, close to triode, and the loop's unity gain fell to 4.1 MHz. The pass
+device is now 2500 um, with 22 pF of compensation and four amplifier slices, and the loop keeps 65.4 dB and
+9.7 MHz there (deck, slow_hot). The edge bench judged regulation by a 20 mV error, which counted 2.75 V at slow_hot
+with vdd1 8.9 mV low. It now counts a rail as regulated only while its loop has at least 30 dB at 1 kHz and gain
+at 5 MHz. With 30 dB alone it took 2.85 V at slow_hot, where the loop's unity gain is only 0.5 MHz (edge bench).
+
+**The larger pass device weakened the planted compensation fault.** With 2500 um, 15 pF and three slices a tenth of
+the capacitor still left 40.1 degrees, and with 22 pF and three slices 42.1 degrees (stability bench at
+fast_cold, patched copy). Four slices with 22 pF bring the fault to 33.9 degrees at fast_cold.
+
+**The error amplifier's start kicked vset1.** With four slices the folded nodes collapsed for about 15 ns as the
+amplifier started, and vset1, driven through 10 kohm, swung from 1.25 to 1.79 V around 1.62 V at fast_cold. The
+start amplifier followed it into a 79 mV overshoot (deck). The tail's gate now follows nbias through 30 kohm, so
+the tail comes up after the bias branches.
+
+**The 100 ns wake took three attempts.** The worst wake was 173.6 ns at slow_hot and 180 MHz, where the start
+loop crept about 170 mV below its target through a PMOS-only switch until the one-shot timed out.
+1. A transmission gate for the start switch, with the clamp, the equal ramps and the wider pass device: 100.02 ns
+   at slow_hot and 87.5 ns at slow_cold.
+2. A comparator trip 20 to 40 mV below vset (1/8 um tail, 10 um skew): the start amplifier settled up to 75 mV
+   above vset at slow_hot and 180 MHz, the trip was never reached and the one-shot timed out, 146.6 ns. A skewed
+   pair gave 136.6 ns, a 1/2 um tail 156 to 166 ns and a longer start mirror 170 ns. Dropped.
+3. The error amplifier's tail filter above, with start pairs of 20/23 um on vdd1 and 10/11.5 um on vdd2: 91.46 ns
+   worst (slow_hot, 180 MHz), 49.8 to 91.5 ns over the five corners. Kept.
 
 **The end of the one-shot kicked both rails.** At fast_cold every wake of the wake bench took 91 to 99 ns,
 whatever the off time before it, because the comparator's tail switched off at the end of the one-shot and
