@@ -32,110 +32,122 @@ and it filters again within the wake time after `en` rises.
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` on a fresh clone of commit 9c19ea9 with an empty HOME
-(2026-12-23, 10 min 51 s on eight cores, 73 CPU minutes). It ran the 271 unit tests and every configuration in
-signoff/: `signoff run signoff/biquad_hq.toml` ended SIGNOFF PASS and `signoff run signoff/probiq.toml` ended
-SIGNOFF OPEN, with dc_gain_mismatch as the only failing row, listed in `signoff/pending`. The datasheet
-(doc/datasheet.md) gives every row at every corner from the same run.
+The figures below come from one CI run, `.ci/run` on a fresh clone of commit 955d80f with an empty HOME
+(2026-12-23, 17 min 49 s on eight cores, 102 CPU minutes, with helper simulations sharing the machine). It ran the
+293 unit tests and every configuration in signoff/: `signoff run signoff/biquad_hq.toml` ended SIGNOFF PASS and
+`signoff run signoff/probiq.toml` ended SIGNOFF OPEN, with dc_gain_mismatch as the only failing row, listed in
+`signoff/pending`. The datasheet (doc/datasheet.md) gives every row at every corner from the same run.
 
 biquad_hq is simulated from its extraction in every row. That is Magic's capacitance-only extraction of the drawn
 layout with its parallel fingers merged (`make extraction`, doc/layout.md). The other blocks are hand-written
 netlists with estimated wire loads. The tool's table calls these rows "met on the schematic" because it names
-the listed cells that have no layout. Each run's netlist of cells heads biquad_hq with "extracted by the project",
-which holds for every bench but startup (bias_gen alone). Each row holds at every corner of the specification
-unless it names fewer. "Worst" is the worst corner or mismatch sample.
+the listed cells that have no layout. Each row holds at every corner of the specification unless it names fewer.
+"Worst" is the worst corner or mismatch sample.
 
 | row | limit | typical | worst | where | status |
 |---|---|---|---|---|---|
-| edge_low | at most 120 MHz | 45.7 MHz | 81.0 MHz | fast_hot | met |
-| edge_high | at least 180 MHz | 293.6 MHz | 201.1 MHz | slow_hot | met |
-| ripple (150 MHz edge) | at most 1 dB | 0.136 dB | 0.236 dB | slow_cold | met |
-| ripple_mismatch (5 samples) | at most 1 dB | | 0.196 dB | sample 2 | met |
-| hd3 (worst of 120, 150, 180 MHz) | at most -40 dBc | -61.8 dBc | -59.5 dBc | fast_cold | met, and the -45 dBc stretch goal |
-| dc_gain (120, 150, 180 MHz) | at least 40 dB | 60.0 dB | 45.3 dB | fast_hot | met |
-| dc_gain_mismatch (10 samples) | at least 40 dB | | 39.0 dB | sample 6 | missed in 1 of 10 samples, pending after three attempts |
+| edge_low | at most 120 MHz | 46.0 MHz | 81.5 MHz | fast_hot | met |
+| edge_high | at least 180 MHz | 293.7 MHz | 191.9 MHz | slow_hot | met, at vset1 = 2.65 V, the highest vset1 at which both loops keep their gain there |
+| ripple (150 MHz edge) | at most 1 dB | 0.129 dB | 0.236 dB | slow_cold | met |
+| ripple_mismatch (5 samples) | at most 1 dB | | 0.201 dB | sample 2 | met |
+| hd3 (worst of 120, 150, 180 MHz) | at most -40 dBc | -62.5 dBc | -60.4 dBc | fast_cold | met, and the -45 dBc stretch goal |
+| dc_gain (120, 150, 180 MHz) | at least 40 dB | 63.1 dB | 45.2 dB | fast_hot | met |
+| dc_gain_mismatch (10 samples) | at least 40 dB | | 38.9 dB | sample 6 | missed in 1 of 10 samples, pending |
 | dc_gain_untrimmed | reported | 30.0 dB | 28.4 dB | slow_hot | reported |
-| wake (120, 150, 180 MHz, full discharge and 10 to 50 ns off) | at most 200 ns | 97.9 ns | 173.6 ns | slow_hot | met; the 100 ns stretch goal is missed at three corners |
-| noise (1 MHz to the edge) | at most 400 uVrms | 245.9 uVrms | 281.0 uVrms | slow_hot | met |
-| power (150 MHz edge) | at most 60 mW | 45.5 mW | | typical only | met |
-| disabled_current | at most 5 uA | | 0.045 uA | fast_hot only | met, 217 ns after en falls |
-| function (10 MHz gain, woken from en) | -1 to 1 dB | -0.007 dB | -0.114 dB | fast_cold | met |
-| function_typical (10 MHz less 400 MHz) | at least 35 dB | 42.0 dB | | typical only | met |
-| vdd1_phase_margin | at least 45 deg | 73.5 deg | 69.0 deg | fast_cold | met |
-| vdd1_gain_margin | at least 10 dB | 25.6 dB | 24.1 dB | fast_cold | met |
-| vdd2_phase_margin | at least 45 deg | 72.1 deg | 67.8 deg | fast_cold | met |
-| vdd2_gain_margin | at least 10 dB | 27.7 dB | 26.6 dB | fast_cold | met |
-| bias_startup | at most 100 ns | 13.6 ns | 16.6 ns | slow_cold | met |
-| model_edge (150 MHz edge, model against transistors) | at most 3 % | 0.293 % | 0.334 % | fast_hot | met; the noise error is -0.9 to -1.8 % |
+| wake (120, 150, 180 MHz, full discharge and 10 to 50 ns off) | at most 200 ns | 63.6 ns | 91.5 ns | slow_hot | met, and the 100 ns stretch goal at every corner |
+| noise (1 MHz to the edge) | at most 400 uVrms | 245.3 uVrms | 280.5 uVrms | slow_hot | met |
+| power (150 MHz edge) | at most 60 mW | 46.8 mW | | typical only | met |
+| disabled_current | at most 5 uA | | 0.106 uA | fast_hot only | met, 20.3 ns after en falls |
+| function (10 MHz gain, woken from en) | -1 to 1 dB | -0.015 dB | -0.118 dB | fast_cold | met |
+| function_typical (10 MHz less 400 MHz) | at least 35 dB | 41.9 dB | | typical only | met |
+| vdd1_phase_margin | at least 45 deg | 69.0 deg | 64.4 deg | fast_cold | met |
+| vdd1_gain_margin | at least 10 dB | 23.6 dB | 22.4 dB | fast_cold | met |
+| vdd2_phase_margin | at least 45 deg | 69.4 deg | 65.6 deg | fast_cold | met |
+| vdd2_gain_margin | at least 10 dB | 26.3 dB | 25.5 dB | fast_cold | met |
+| bias_startup | at most 100 ns | 13.6 ns | 16.6 ns | slow_cold | met, from en and from a 20 ns supply ramp only |
+| model_edge (150 MHz edge, model against transistors) | at most 3 % | 0.113 % | 0.124 % | fast_cold | met |
+| rail_dip (the project's own row) | at least -20 mV | -13.9 mV | -14.6 mV | fast_hot | met |
+| model_trim_bound (the project's own row) | at most 0 | 0 | 0 | | met |
 
-In the gm_gain bench, biquad_lq's four cells carry the filter's own mismatch draws, which the bench proves in
-every sample by the DC currents of the cells adding up to zero on each node of the filter (0.0001 uA at most in
-the 10 samples). biquad_hq's four places are read on schematic cells with draws of their own, because the
-extraction is flat, and the bench prints that only 4 of the 8 cells carry the filter's draws. Each wake of the
-wake bench overshoots its rails by 35.8 mV at most (vdd1, slow_cold).
+The stability rows take the worst of three loads: the filter tuned to 120 and 180 MHz, and the highest regulated
+vset1. In the gm_gain bench, biquad_lq's four cells carry the filter's own mismatch draws, which the bench proves
+in every sample by the DC currents of the cells adding up to zero on each node of the filter (0.0001 uA at most).
+biquad_hq's four places are read on schematic cells with draws of their own, because the extraction is flat, and
+the bench prints that only 4 of the 8 cells carry the filter's draws. In the wake bench the rails overshoot by
+23.8 mV at most (vdd1, slow_cold), never fall below -14.6 mV, and the differential output with no input moves by
+3.3 mV at most.
 
 biquad_hq's own configuration, in the same run:
 
 | row | limit | typical | worst | where | status |
 |---|---|---|---|---|---|
 | drc, lvs, pex | zero errors, a match, the extraction | | | | passed |
-| hq_hd3 (block alone, extracted) | at most -40 dBc | -69.7 dBc | -61.1 dBc | slow_cold | met |
+| hq_hd3 (block alone, extracted) | at most -40 dBc | -70.8 dBc | -60.8 dBc | slow_cold | met |
 | hq_peak_shift (extracted against schematic) | -2 to 2 % | 0.32 % | 0.61 % | fast_cold | met |
 | hq_peaking_shift (extracted against schematic) | -0.15 to 0.15 dB | 0.021 dB | 0.025 dB | fast_hot | met |
 
 The three planted faults are caught in the same run. The Vdd1 compensation capacitor at a tenth of its value
-takes vdd1_phase_margin to 31.5 to 40.9 degrees. biquad_lq's damping cell with its negative input left on the
-section's input still tunes to 150 MHz at every corner, and the model misses the transistors' edge by 12.7 to
-15.1 %. One C1 unit of the layout wired to C2 fails LVS. The crossings of the corner ranges were run outside CI by
-`make crossings` at commit 5ad7334, which has the same circuits, and all 24 binding lines are met there
-(doc/crossings.md). The long records on the model (`make records`, doc/model_records.md) and the datasheet's plots
-(`make plots`, doc/plots.md) are made outside CI too. `signoff/pending` lists dc_gain_mismatch, out of reach after
-three recorded attempts, and the 100 ns wake stretch goal, which gates nothing.
+takes vdd1_phase_margin to 33.9 to 40.3 degrees. biquad_lq's damping cell with its negative input left on the
+section's input still tunes to 150 MHz at every corner, and the model misses the transistors' edge by 12.9 to
+15.4 %. One C1 unit of the layout wired to C2 fails LVS. The crossings of the corner ranges were last run outside
+CI by `make crossings` at commit 5ad7334, with the regulators and benches of that commit, and have not been run
+again on the present rails (doc/crossings.md). The long records on the model (`make records`,
+doc/model_records.md) were last run at commit 69acb58, before the model took its conductances over the band, and
+the datasheet's plots (`make plots`, doc/plots.md) at commit e8f07e1, before the rails were repaired; neither was
+run again. `signoff/pending` lists dc_gain_mismatch, which the master that sets vdd2 from the filter's own cells
+is to close, and the power-on reset, which is not built yet: with en tied high the start pulse fires only on a
+fast supply ramp.
 
 ### Bench CPU time
 
 CPU seconds of each bench run (the bench and its ngspice runs), printed by the bench as `cpu_s` in the same CI
-run. The plan's budget is 150 s for a transient bench (hd3, wake, power, disabled, function, startup, hq_block) and
-90 s for the others, and every run is within it.
+run, with helper simulations sharing the machine. The plan's budget is 150 s for a transient bench (hd3, wake,
+power, disabled, function, startup, hq_block) and 90 s for the others. hd3 exceeds it at the slow corners
+and wake at slow_hot, and gm_gain and stability exceed theirs at three and four corners, since the stability
+bench gained its third load.
 
 | bench | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| edge | 36.9 | 44.9 | 44.9 | 32.8 | 32.8 |
-| ripple | 27.5 | 36.3 | 43.6 | 36.4 | 27.0 |
-| hd3 | 114.1 | 130.7 | 118.8 | 110.3 | 102.7 |
-| gm_gain | 65.4 | 74.8 | 74.2 | 57.8 | 57.6 |
-| wake | 119.5 | 133.2 | 127.5 | 119.0 | 108.7 |
-| noise | 32.4 | 38.9 | 48.7 | 38.9 | 30.7 |
-| power | 37.7 | | | | |
-| disabled | | | | | 8.0 |
-| function | 78.5 | 85.5 | 92.2 | 87.6 | 77.0 |
-| stability | 43.5 | 57.4 | 70.3 | 47.6 | 47.2 |
-| startup | 4.1 | 4.0 | 4.0 | 4.0 | 4.0 |
-| model | 28.8 | 38.2 | 45.1 | 38.7 | 29.0 |
-| hq_block | 32.5 | 35.8 | 29.3 | 33.8 | 28.4 |
-
-The mismatch samples at typical took 27.0 to 27.7 s (ripple) and 60.9 to 75.7 s (gm_gain).
+| edge | 56.7 | 79.3 | 75.7 | 52.0 | 52.1 |
+| ripple | 36.7 | 47.9 | 45.8 | 45.4 | 34.7 |
+| hd3 | 147.1 | 165.7 | 158.2 | 137.4 | 139.7 |
+| gm_gain | 84.6 | 94.1 | 103.2 | 69.7 | 82.4 |
+| wake | 139.3 | 147.2 | 155.7 | 126.2 | 133.8 |
+| noise | 36.1 | 45.4 | 45.4 | 44.4 | 36.2 |
+| power | 40.7 | | | | |
+| disabled | | | | | 9.5 |
+| function | 88.3 | 97.2 | 98.4 | 99.9 | 90.5 |
+| stability | 91.4 | 114.5 | 127.1 | 95.3 | 109.3 |
+| startup | 4.2 | 4.4 | 6.0 | 4.4 | 4.5 |
+| model | 44.4 | 53.9 | 53.5 | 53.9 | 42.3 |
 
 ### How the benches work
 
 The testbench drives the filter from a 100 ohm differential source centred on vcm, loads each output with
 200 fF, drives en through 50 ohm with a 1 ns edge, and drives vset1 and vset2 through 10 kohm. A tuned bench
 searches vset1 by secant steps until a freshly trimmed edge lies within 0.2 % of its target, and trims vset2 at
-every step for the flattest passband from 1 MHz to 0.8 of the edge. It prints the edge it reached. The hd3 bench
+every step for the flattest passband from 1 MHz to 0.8 of the edge. It prints the edge it reached. A trim that
+ends on a bound of its search says so. The edge bench counts a rail as regulated while its loop, broken at the
+sense input, has at least 30 dB of gain at 1 kHz and still has gain at 5 MHz, and takes edge_high at the highest
+such vset1. The hd3 bench
 tunes to 120, 150 and 180 MHz and takes the worst. The gm_gain bench holds eight cells, each at the DC voltages
 of its place in the tuned filter and on the filter's own rail voltages, and reads each cell's DC gain at the
 filter's own vset2. Its deck expands the biquads' cells and capacitors in the filter's own order, so that they
 carry the filter's mismatch draws, and probiq expands its biquads ahead of the support blocks for the same
 reason. The wake bench measures the edge sensitivity to both rails
 and, at each of the 120, 150 and 180 MHz tunings, runs one transient in which en first rises on a fully discharged
-filter and then falls for short off times (10 and 50 ns at 150 MHz, 30 ns at the others). It
-times every wake and prints each rail's peak above its final value, and the row takes the slowest wake. The
+filter and then falls for short off times (10 and 50 ns at 150 MHz, 30 ns at the others). A wake lasts until
+the edge is within 2 %, the output common mode within 20 mV and the differential output, with no input, within
+10 mV. The bench prints each wake's parts, each rail's peak above its final value, each rail's lowest value from en
+rising until the next rise and the differential peak, and the row takes the slowest wake. The
 disabled bench starts enabled, drops en, and prints the time until the supply current stays under the
 specification's 5 uA before it takes the disabled current from the same transient. The stability bench breaks
-each regulator loop at its sense input, with the whole filter tuned to 120 and 180 MHz as load. The model bench
+each regulator loop at its sense input, with the whole filter as load, tuned to 120 and 180 MHz and at the highest
+regulated vset1 that the edge bench would take. The model bench
 tunes the filter to 150 MHz, simulates one gm_cell at those rails and common mode (and once more as the extraction
 holds biquad_hq's transistors) and the kit capacitors at the corner, and compares the error and noise model's
-edge and noise with the transistors' (doc/datasheet.md, Error and noise model).
+edge and noise with the transistors' (doc/datasheet.md, Error and noise model). It also trims the model on its
+own and prints whether either trim ended on a bound.
 
 ## Running it
 
@@ -144,7 +156,7 @@ venv, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PAS
 not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 ```
-make typical    # every bench once at the typical corner, printing its rows
+make typical    # every bench once at the typical corner, side by side on up to nproc cores, printing its rows
 make layout     # build/layout/biquad_hq.gds from the kit's PCells
 make picture    # doc/biquad_hq_layout.png from that GDS
 make crossings  # each block's shortest bench at the crossings of the corner ranges, into doc/crossings.md
@@ -165,8 +177,8 @@ designing with `signoff sim signoff/probiq.toml BENCH --corner typical` (with bu
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block |
 | benches/ | one command bench per bench name of the specification |
-| probiq/ | testbench, trim and tuning search, ngspice runner, netlist reader, the measurements and the datasheet's tables |
-| model/ | the error and noise model: the cell's two-port, the filter's nodal equations, the netlist's capacitors and the block simulations |
+| probiq/ | testbench, trim, tuning search and regulation check, ngspice runner, netlist reader, the measurements and the datasheet's tables |
+| model/ | the error and noise model: the cell's two-port, the filter's nodal equations, the netlist's capacitors, the block simulations and the long records on the model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, which CI does not run |
 | plots/ | the configuration of the plot runs, which CI does not run, and the script that draws them |
