@@ -166,6 +166,9 @@ make test       # the unit tests, then every configuration in signoff/, whole
 make datasheet  # the datasheet's tables from the last whole run of signoff/probiq.toml
 ```
 
+`make typical` ran all twelve benches in 2 min 50 s on eight cores (830 CPU s) on a fresh clone of commit 865f2a7
+with an empty HOME, after `make setup extraction`.
+
 `make` sets up a virtual environment in build/venv with numpy, scipy, matplotlib and pytest on the first call.
 Each bench is a Python command under benches/ that the sign-off tool runs once per corner and mismatch sample,
 with the corner's models in `$SIGNOFF_HEADER` and the circuits in `$SIGNOFF_NETLIST`. One bench can be run while
