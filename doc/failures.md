@@ -458,3 +458,13 @@ figure said so. A trim that ends on either bound of its search now says so in it
 prints trim_at_bound, which the project's row model_trim_bound holds at 0. The fault's run at typical gives
 trim_at_bound 1 and model_edge 13.74 % (a patched copy of biquad_lq through `signoff sim`), and the fault is
 judged on model_edge alone.
+
+## Power-on reset
+
+**A supply ramp with en tied high gives no start pulse (open).** A reset was built that holds an internal enable
+low until vdda passes a divider trip of 2.35 to 2.58 V and the reference runs, and that drives the one-shot and
+both regulators. Its start-up decks met bias_startup from 20 ns, 1 us and 1 ms ramps at all five corners, but a
+whole run of it (`.ci/run` on a fresh clone, not landed) could not solve the whole filter's enabled operating point
+in the edge, stability, ripple and gain decks at typical, because the detector's hysteresis and the reference's
+start kick leave the operating point with more than one solution. It also delayed each wake from en by 8 to
+21 ns, to 104.4 ns at slow_hot. The reset is not in the product and stays on the pending list.
