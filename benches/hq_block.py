@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SUPPORT = [ROOT / "circuits" / f"{name}.sp" for name in ("rail_pair", "rail_regulator", "error_amp", "bias_gen", "vcm_ref")]
 
 # biquad_hq in place of probiq, with the rails, bias and common-mode reference wired as probiq wires them
-BLOCK = ["XBIAS vdda 0 en nbias start bias_gen",
-         "XRAILS vdda 0 en start vset1 vset2 vdd1 vdd2 vdd1 vdd2 nbias rail_pair",
+BLOCK = ["XBIAS vdda 0 en nbias start late bias_gen",
+         "XRAILS vdda 0 en start vset1 vset2 vdd1 vdd2 vdd1 vdd2 nbias late ready rail_pair",
          "XVCM vdd1 0 vcm vcm_ref",
          "XDUT inp inn outp outn vdd1 vdd2 0 biquad_hq"]
 

@@ -16,7 +16,8 @@ LOAD = """VCOPY copy_drain 0 {copy_drain}
 XCOPY copy_drain nbias 0 0 sg13_hv_nmos w=4u l=2u
 CGATES nbias 0 200f
 XWIRE nbias 0 cparasitic c=60f
-CSTART start 0 100f"""
+CSTART start 0 100f
+CLATE late 0 20f"""
 
 
 def run(session, name, sources, begin):
@@ -24,7 +25,8 @@ def run(session, name, sources, begin):
     body = "\n".join([
         ".option method=gear reltol=1e-4",
         sources,
-        "XDUT vdda 0 en nbias start bias_gen",
+        "XMON vdda 0 en enable supply_monitor",
+        "XDUT vdda 0 enable nbias start late bias_gen",
         LOAD.format(copy_drain=COPY_DRAIN),
     ])
     stop = begin + RECORD

@@ -1,5 +1,5 @@
 * bias_gen: Vgs/R current reference with start-up, 20 uA into the nbias diode, one-shot start pulse
-.subckt bias_gen vdda vssa en nbias start
+.subckt bias_gen vdda vssa en nbias start late
 
 * reference loop, I = Vgs(XMN1) / R
 XMP2 pgate pgate vdda vdda sg13_hv_pmos w=4u l=1u ; W/L 4 at 20 uA leaves XMP1 0.75 V at 3.0 V (schematic, slow_cold), small area keeps pgate quick

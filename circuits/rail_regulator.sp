@@ -1,5 +1,5 @@
 * rail_regulator: PMOS-pass follower of vset, compensated at the pass gate
-.subckt rail_regulator vdda vssa en start vset out sense nbias
+.subckt rail_regulator vdda vssa en start vset out sense nbias done
 + wpass=1000u fingers=100 ccomp=3p cdecouple=70p wstart=0.5u slices=1 wskew=4.6u cmiller=20p wswitch=40u wreplica=4u
 + wpreslew=2u wpath=20u wclamp=16u wpark=2u wgoff=10u wpair=10u wpairout=10u
 

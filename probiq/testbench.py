@@ -7,6 +7,7 @@ SAMPLER_FARADS = 200e-15
 SET_OHMS = 10e3        # the lane's DAC, seen through its output resistance
 EN_OHMS = 50
 EDGE_SECONDS = 1e-9
+READY_FARADS = 50e-15
 
 
 def netlist(vset1, vset2, en="high", signal="ac", cell="probiq", dut=None):
@@ -28,7 +29,9 @@ def netlist(vset1, vset2, en="high", signal="ac", cell="probiq", dut=None):
         f"RSET2 vset2_dac vset2 {SET_OHMS:g}",
         _enable(en),
         f"REN en_drive en {EN_OHMS:g}",
-        *(dut or [f"XDUT vdda 0 en vset1 vset2 inp inn outp outn vcm {cell}"]),
+        *(dut or [f"XDUT vdda 0 en vset1 vset2 inp inn outp outn vcm ready {cell}"]),
+        "* the logic input that reads ready",
+        f"CREADY ready 0 {READY_FARADS:g}",
         "* the stage in front centres its output on vcm",
         "ECM cm 0 vcm 0 1",
         *_source(signal),
