@@ -1,10 +1,10 @@
-"""Start-up of bias_gen from en and from the supply ramp, timed on a copy of its nbias mirror."""
+"""Start-up of bias_gen behind the supply detector, from en and from supply ramps, timed on a copy of its nbias mirror."""
 
 from probiq import measure, ngspice
 
 EN_AT = 10e-9
 EDGE = 1e-9
-RAMP = 20e-9
+RAMPS = (20e-9, 100e-9, 1e-6)
 RECORD = 300e-9
 STEP = 0.05e-9
 FINAL_WINDOW = 20e-9
@@ -56,16 +56,20 @@ def main():
     ])
     current, en_time = run(session, "startup_en", en_sources, EN_AT)
 
-    # vdda ramp with en tied high, timed from 95 % of the supply
-    supply_sources = "\n".join([
-        f"VDDA vdda 0 PWL(0 0 {RAMP:g} {{vdd}})",
-        "REN vdda en 50",
-    ])
-    _, supply_time = run(session, "startup_supply", supply_sources, 0.95 * RAMP)
+    # vdda ramps with en tied high, timed from 95 % of the supply
+    times = [en_time]
+    for ramp in RAMPS:
+        supply_sources = "\n".join([
+            f"VDDA vdda 0 PWL(0 0 {ramp:g} {{vdd}})",
+            "REN vdda en 50",
+        ])
+        tag = f"{ramp * 1e9:.0f}"
+        _, supply_time = run(session, f"startup_supply{tag}", supply_sources, 0.95 * ramp)
+        print(f"bias_start_supply{tag}_ns = {supply_time * 1e9:.2f}")
+        times.append(supply_time)
 
-    print(f"bias_start_ns = {max(en_time, supply_time) * 1e9:.2f}")
+    print(f"bias_start_ns = {measure.worst(times, 'max') * 1e9:.2f}")
     print(f"bias_start_en_ns = {en_time * 1e9:.2f}")
-    print(f"bias_start_supply_ns = {supply_time * 1e9:.2f}")
     print(f"bias_current_ua = {current * 1e6:.3f}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
