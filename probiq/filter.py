@@ -17,14 +17,6 @@ TRIM_SPAN = 0.4          # first round of the trim, below vset1
 TRIM_NEAR = 0.04         # either side of the offset of an earlier trim
 TRIM_NEAR_ROUNDS = 2
 START_SPAN = 0.1         # of vset1 that one saved operating point serves
-# Wake that carries a start to the enabled state. Its steps are coarse, because its last point only seeds an
-# op, but it runs until the one-shot's delay node has nearly settled too: from the end of a 150 ns wake the op
-# did not converge (power bench, typical).
-WAKE_AT = 5e-9
-WAKE_STOP = 250e-9
-WAKE_TAIL = 1e-9
-WAKE_STEP = 0.5e-9
-WAKE_LONGEST_STEP = 1e-9
 EDGE_TOLERANCE = 0.002   # of the target edge
 TUNING_STEPS = 10
 # A rail counts as regulated while its loop, broken at the sense input, has at least 30 dB of gain at low
@@ -112,29 +104,6 @@ def loop_text(gains):
             f"{unity1:.1f} and {unity2:.1f} dB at {REGULATION_UNITY:g} Hz")
 
 
-def woken(session, name, vset1, vset2, cell="probiq", supply=None):
-    """.nodeset lines of the enabled operating point, solved from the last point of a wake.
-
-    A cold op of the enabled filter does not converge: source stepping scales every supply together, so the
-    supply detector switches the whole filter on in one step and Newton loses it. The disabled op converges and
-    names every node, a wake transient carries the filter to its enabled state, and the enabled op then
-    starts from the last point of that wake. supply, in volts, replaces the corner's supply.
-    """
-    def circuit(**options):
-        text = testbench.netlist(vset1, vset2, cell=cell, **options)
-        return text if supply is None else text.replace("{vdd}", f"{supply:g}")
-
-    session.run(f"{name}_off", circuit(en="low"), f"op\nprint all > {name}_off.txt")
-    nodes = [line.split("v(", 1)[1].split(")=", 1)[0] for line in ngspice.nodesets(session.path(f"{name}_off.txt")).split("\n")]
-    control = [f"tran {WAKE_STEP:g} {WAKE_STOP:g} {WAKE_STOP - WAKE_TAIL:g} {WAKE_LONGEST_STEP:g}",
-               f"wrdata {name}_woken.txt {' '.join(f'v({node})' for node in nodes)}"]
-    session.run(f"{name}_wake", circuit(en=WAKE_AT), "\n".join(control))
-    table = measure.read_table(session.path(f"{name}_woken.txt"), [f"v({node})" for node in nodes])
-    seeds = "\n".join(f".nodeset v({node})={table[f'v({node})'][-1]:.6g}" for node in nodes)
-    session.run(name, "\n".join([circuit(), seeds]), f"op\nprint all > {name}_op.txt")
-    return ngspice.nodesets(session.path(f"{name}_op.txt"))
-
-
 class Filter:
     def __init__(self, session, cell="probiq", log=print):
         self.session = session
@@ -147,23 +116,12 @@ class Filter:
         self.trimmed = {}
 
     def start(self, vset1, vset2):
-        """.nodeset lines from the saved operating point nearest vset1, made first if none is near.
-
-        A new one starts from the nearest saved one, and from a wake where there is none or that op fails.
-        """
-        nearest = min(self.starts, key=lambda saved: abs(saved - vset1), default=None)
-        if nearest is None or abs(nearest - vset1) > START_SPAN:
+        """.nodeset lines from the saved operating point nearest vset1, made first if none is near."""
+        if not self.starts or min(abs(saved - vset1) for saved in self.starts) > START_SPAN:
             name = f"start{len(self.starts) + 1}"
-            try:
-                if nearest is None:
-                    raise ngspice.SimulationError("no saved operating point yet")
-                circuit = "\n".join([testbench.netlist(vset1, vset2, cell=self.cell), self.starts[nearest]])
-                self.session.run(name, circuit, f"op\nprint all > {name}_op.txt")
-                self.starts[vset1] = ngspice.nodesets(self.session.path(f"{name}_op.txt"))
-            except ngspice.SimulationError:
-                self.starts[vset1] = woken(self.session, name, vset1, vset2, self.cell)
-            nearest = vset1
-        return self.starts[nearest]
+            self.session.run(name, testbench.netlist(vset1, vset2, cell=self.cell), f"op\nprint all > {name}_op.txt")
+            self.starts[vset1] = ngspice.nodesets(self.session.path(f"{name}_op.txt"))
+        return self.starts[min(self.starts, key=lambda saved: abs(saved - vset1))]
 
     def netlist(self, vset1, vset2, **options):
         """The testbench, starting from a saved operating point."""
