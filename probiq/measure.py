@@ -430,3 +430,51 @@ def worst(values, sense):
     if any(math.isnan(value) for value in values):
         raise MeasureError(f"NaN among the values {values}")
     return max(values) if sense == "max" else min(values)
+
+
+# detectors
+
+def hysteresis_trips(supply, output, floor=0.0):
+    """Supply levels (rising, falling) where a detector's output crosses half the supply upwards and downwards.
+
+    The record is a supply swept up and down, in either order. Above floor it must hold exactly one crossing each
+    way, the upward one while the supply rises and the downward one while it falls, or MeasureError is raised,
+    because a detector that chatters or never trips has no thresholds. Below floor the output is left to leakage
+    and is not read.
+    """
+    supply, output = np.asarray(supply, dtype=float), np.asarray(output, dtype=float)
+    if supply.ndim != 1 or output.shape != supply.shape or len(supply) < 2:
+        raise MeasureError(f"detector record: need two 1-D arrays of one length, got {supply.shape} and {output.shape}")
+    if not (np.all(np.isfinite(supply)) and np.all(np.isfinite(output))):
+        raise MeasureError("detector record: NaN or infinite value in the data")
+    above = output > supply / 2
+    changes = [k for k in np.flatnonzero(above[1:] != above[:-1]) if min(supply[k], supply[k + 1]) >= floor]
+    ups = [k for k in changes if above[k + 1]]
+    downs = [k for k in changes if not above[k + 1]]
+    if len(ups) != 1 or len(downs) != 1:
+        raise MeasureError(f"detector record: {len(ups)} rising and {len(downs)} falling crossings of half the supply, "
+                           "expected exactly one of each")
+    # The sweep's direction is read over a hundredth of the record, because the output's own edge can dip the
+    # supply for a point or two.
+    span = max(1, len(supply) // 100)
+    trips = []
+    for k, sense in ((ups[0], 1), (downs[0], -1)):
+        if sense * (supply[min(k + 1 + span, len(supply) - 1)] - supply[max(k - span, 0)]) <= 0:
+            raise MeasureError(f"detector record: the output crosses {'up' if sense > 0 else 'down'} at "
+                               f"{supply[k]:.4g} V while the supply moves the other way")
+        margin = output - supply / 2
+        trips.append(float(_between(supply[k], supply[k + 1], margin[k], margin[k + 1], 0.0)))
+    return tuple(trips)
+
+
+def crossing_time(t, y, level, start, rising):
+    """First time after start at which y crosses level, upwards if rising, else downwards."""
+    t, y = _curve(t, y, "transient record")
+    _inside(t, start)
+    times, values = _from(t, y, start)
+    side = values > level if rising else values < level
+    found = np.flatnonzero(side[1:] & ~side[:-1])
+    if len(found) == 0:
+        raise MeasureError(f"no {'upward' if rising else 'downward'} crossing of {level:.4g} after {start:.4g} s")
+    k = found[0]
+    return float(_between(times[k], times[k + 1], values[k], values[k + 1], level))

@@ -26,8 +26,8 @@ class Session:
 
     def __init__(self, folder=None, header=None, netlist=None, above=ABOVE):
         self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ".")
-        self.header = Path(header or _required("SIGNOFF_HEADER"))
-        self.netlist = Path(netlist or _required("SIGNOFF_NETLIST"))
+        self.header = Path(header or required("SIGNOFF_HEADER"))
+        self.netlist = Path(netlist or required("SIGNOFF_NETLIST"))
         self.above = [Path(path).resolve() for path in above]
         for path in (self.header, self.netlist, *self.above):
             if not path.is_file():
@@ -58,7 +58,7 @@ class Session:
         return self.folder / name
 
 
-def _required(name):
+def required(name):
     value = os.environ.get(name)
     if not value:
         raise SimulationError(f"{name} is not set: run this bench through signoff")
