@@ -92,6 +92,36 @@ def broken_loops(text):
     return "\n".join(lines)
 
 
+# A plain buffer of en in the supply detector's place, for the seed of a cold op.
+DETECTOR_STAND_IN = """.subckt supply_monitor_seed vdda vssa en enable
+XP1 en_b en vdda vdda sg13_hv_pmos w=4u l=0.4u
+XN1 en_b en vssa vssa sg13_hv_nmos w=2u l=0.45u
+XP2 enable en_b vdda vdda sg13_hv_pmos w=40u l=0.4u
+XN2 enable en_b vssa vssa sg13_hv_nmos w=20u l=0.45u
+.ends supply_monitor_seed"""
+
+
+def seed_circuit(text):
+    """probiq_seed: probiq with its supply detector replaced by a buffer of en, and that buffer.
+
+    From 3.0 to 3.6 V the detector has one state, supply good, so there enable equals en and the operating point
+    of probiq_seed is that of probiq. The detector's hysteresis is a fold that neither gmin nor source stepping
+    can cross while the bias and both rails turn on behind it, so a cold op of probiq fails and starts from this
+    one instead.
+    """
+    found = re.search(r"(?ims)^\.subckt\s+probiq\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise ngspice.SimulationError("the netlist holds no .subckt probiq")
+    lines = found[0].split("\n")
+    detectors = [number for number, line in enumerate(lines) if re.match(r"(?i)x\S*\s.*\ssupply_monitor\s*(;.*)?$", line)]
+    if len(detectors) != 1:
+        raise ngspice.SimulationError(f"probiq holds {len(detectors)} supply_monitor instances, not one")
+    lines[detectors[0]] = re.sub(r"(?i)\ssupply_monitor\b", " supply_monitor_seed", lines[detectors[0]].split(";")[0].rstrip())
+    lines[0] = re.sub(r"(?i)^\.subckt\s+probiq\b", ".subckt probiq_seed", lines[0])
+    lines[-1] = ".ends probiq_seed"
+    return "\n".join([DETECTOR_STAND_IN, *lines])
+
+
 def regulating(gains):
     """Whether loop gains (low1, low2, unity1, unity2) in dB count as both rails in regulation."""
     low1, low2, unity1, unity2 = gains
@@ -119,7 +149,13 @@ class Filter:
         """.nodeset lines from the saved operating point nearest vset1, made first if none is near."""
         if not self.starts or min(abs(saved - vset1) for saved in self.starts) > START_SPAN:
             name = f"start{len(self.starts) + 1}"
-            self.session.run(name, testbench.netlist(vset1, vset2, cell=self.cell), f"op\nprint all > {name}_op.txt")
+            seed = f"{name}_seed"
+            self.session.run(seed, "\n".join([seed_circuit(self.session.circuits()), testbench.netlist(vset1, vset2, cell="probiq_seed")]),
+                             f"op\nprint all > {seed}_op.txt")
+            # the stand-in's own nodes have no place in probiq
+            seeded = "\n".join(line for line in ngspice.nodesets(self.session.path(f"{seed}_op.txt")).split("\n")
+                                if not line.lower().startswith(".nodeset v(xdut.xmon."))
+            self.session.run(name, "\n".join([testbench.netlist(vset1, vset2, cell=self.cell), seeded]), f"op\nprint all > {name}_op.txt")
             self.starts[vset1] = ngspice.nodesets(self.session.path(f"{name}_op.txt"))
         return self.starts[min(self.starts, key=lambda saved: abs(saved - vset1))]
 

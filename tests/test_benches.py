@@ -8,7 +8,7 @@ import pytest
 
 from benches.wake import schedule, wake_figures
 from probiq import testbench
-from probiq.filter import REGULATION_LOOP_DB, broken_loops, regulating
+from probiq.filter import REGULATION_LOOP_DB, broken_loops, regulating, seed_circuit
 from probiq.measure import MeasureError
 from probiq.ngspice import SimulationError, cpu_seconds, nodesets, printed
 
@@ -36,6 +36,24 @@ def test_printed_does_not_take_a_longer_name():
 def test_printed_rejects_missing_or_garbled_values(text):
     with pytest.raises(SimulationError):
         printed(text, "rail1")
+
+
+# seed of a cold op
+
+def test_seed_circuit_puts_a_buffer_in_the_detector_place():
+    text = seed_circuit(open(f"{CASES}/probiq_top_monitor.sp").read())
+    lines = text.split("\n")
+    assert ".subckt supply_monitor_seed vdda vssa en enable" in lines
+    top = lines[lines.index(next(line for line in lines if line.startswith(".subckt probiq_seed"))):]
+    assert top[-1] == ".ends probiq_seed"
+    assert "XMON vdda vssa en enable supply_monitor_seed" in top
+    assert not any(line.split(";")[0].split()[-1:] == ["supply_monitor"] for line in top)
+    assert sum(line.startswith("XRAILS") for line in top) == 1
+
+
+def test_seed_circuit_needs_exactly_one_detector():
+    with pytest.raises(SimulationError, match="0 supply_monitor"):
+        seed_circuit(open(f"{CASES}/probiq_top.sp").read())
 
 
 # loop break for the stability bench
