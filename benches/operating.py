@@ -75,8 +75,8 @@ def main():
     worst_rails, worst_current = 0.0, 0.0
     for supply in SUPPLIES:
         tag = f"{supply * 10:.0f}"
-        woken = filter.woken(session, f"woken{tag}", VSET1, VSET2, supply=supply).split("\n")
-        first, _ = solve(session, f"first{tag}", supply, "high", woken)
+        start = filter.seeded(session, f"start{tag}", VSET1, VSET2, supply=supply).split("\n")
+        first, _ = solve(session, f"first{tag}", supply, "high", start)
 
         # Each state is held by .ic at the start of a record with en high and then released. An op solved from
         # such a state does not converge in ngspice, so the end of the record is compared instead.
