@@ -51,6 +51,22 @@ def schedule(gaps, first=FIRST_WAKE, full_on=FULL_ON, gap_on=GAP_ON):
     return edges, wakes
 
 
+def settling(table, tuned, rail1, rail2, start, stop):
+    """Settling of the edge, the output common mode and the differential output from start, in a record cut at
+    stop, and the latest of the three as "wake"."""
+    time = table["time"]
+    inside = time <= stop
+    error = (np.abs(rail1 * (table[RAILS[0]] - tuned.vdd1)) + np.abs(rail2 * (table[RAILS[1]] - tuned.vdd2))) / tuned.edge
+    common = (table["v(outp)"] + table["v(outn)"]) / 2
+    differential = table["v(outp)"] - table["v(outn)"]
+    times = {
+        "edge": measure.settling_time(time[inside], error[inside], 0.0, EDGE_BAND, start),
+        "cm": measure.settling_time(time[inside], common[inside], tuned.output_cm, CM_BAND, start),
+        "diff": measure.settling_time(time[inside], differential[inside], tuned.output_diff, DIFF_BAND, start),
+    }
+    return {"wake": max(times.values()), **times}
+
+
 def wake_figures(table, wakes, tuned, rail1, rail2):
     """Settling times, rail overshoots and dips and the differential peak of every wake in a record.
 
@@ -58,21 +74,12 @@ def wake_figures(table, wakes, tuned, rail1, rail2):
     lowest value is taken from en rising until en rises again, so a dip during the turn-off counts too.
     """
     time = table["time"]
-    error = (np.abs(rail1 * (table[RAILS[0]] - tuned.vdd1)) + np.abs(rail2 * (table[RAILS[1]] - tuned.vdd2))) / tuned.edge
-    common = (table["v(outp)"] + table["v(outn)"]) / 2
     differential = table["v(outp)"] - table["v(outn)"]
     ends = [rise for _, rise, _ in wakes[1:]] + [wakes[-1][2]]
     figures = {}
     for (label, rise, fall), end in zip(wakes, ends):
-        inside = (time <= fall)
-        edge_time = measure.settling_time(time[inside], error[inside], 0.0, EDGE_BAND, rise)
-        common_time = measure.settling_time(time[inside], common[inside], tuned.output_cm, CM_BAND, rise)
-        differential_time = measure.settling_time(time[inside], differential[inside], tuned.output_diff, DIFF_BAND, rise)
         figures[label] = {
-            "wake": max(edge_time, common_time, differential_time),
-            "edge": edge_time,
-            "cm": common_time,
-            "diff": differential_time,
+            **settling(table, tuned, rail1, rail2, rise, fall),
             "diff_peak": measure.overshoot(time, np.abs(differential - tuned.output_diff), 0.0, rise, fall),
             "vdd1_overshoot": measure.overshoot(time, table[RAILS[0]], tuned.vdd1, rise, fall),
             "vdd2_overshoot": measure.overshoot(time, table[RAILS[1]], tuned.vdd2, rise, fall),
@@ -110,6 +117,7 @@ def main():
     for rail in ("vdd1", "vdd2"):
         print(f"{rail}_overshoot_mv = {measure.worst([values[f'{rail}_overshoot'] for values in found], 'max') * 1e3:.1f}")
         print(f"{rail}_min_mv = {measure.worst([values[f'{rail}_min'] for values in found], 'min') * 1e3:.1f}")
+    print(f"rail_peak_mv = {measure.worst([values[f'{rail}_overshoot'] for values in found for rail in ('vdd1', 'vdd2')], 'max') * 1e3:.1f}")
     print(f"rail_min_mv = {measure.worst([values[f'{rail}_min'] for values in found for rail in ('vdd1', 'vdd2')], 'min') * 1e3:.1f}")
     print(f"diff_peak_mv = {measure.worst([values['diff_peak'] for values in found], 'max') * 1e3:.1f}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")

@@ -289,13 +289,18 @@ class Filter:
         table = measure.read_table(self.session.path("noise.txt"), ["frequency", "onoise_spectrum"])
         return table["frequency"], table["onoise_spectrum"]
 
-    def transient(self, name, vset1, vset2, stop, vectors, en="high", signal="none", step=100e-12, start=0.0):
-        """One transient of the testbench, with the named vectors written to a table and read back."""
+    def transient(self, name, vset1, vset2, stop, vectors, en="high", signal="none", step=100e-12, start=0.0,
+                  max_step=None, supply=None, tracking=False):
+        """One transient of the testbench, with the named vectors written to a table and read back.
+
+        max_step defaults to step. supply and tracking go to the testbench.
+        """
         columns = " ".join(vectors)
-        control = [f"tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}", f"wrdata {name}.txt {columns}"]
+        control = [f"tran {step:.4g} {stop:.6g} {start:.6g} {max_step or step:.4g}", f"wrdata {name}.txt {columns}"]
         # the saved operating point has the rails up, so it only helps a record that starts enabled
         enabled = en == "high" or (isinstance(en, list) and bool(en[0][1]))
-        circuit = self.netlist(vset1, vset2, en=en, signal=signal) if enabled else testbench.netlist(vset1, vset2, en=en, signal=signal, cell=self.cell)
+        options = dict(en=en, signal=signal, supply=supply, tracking=tracking)
+        circuit = self.netlist(vset1, vset2, **options) if enabled else testbench.netlist(vset1, vset2, cell=self.cell, **options)
         text = self.session.run(name, circuit, "\n".join(control))
         table = measure.read_table(self.session.path(f"{name}.txt"), ["time", *vectors])
         return text, table

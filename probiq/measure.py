@@ -237,6 +237,11 @@ def lowest(t, y, start, stop):
     return float(_window(t, y, start, stop).min())
 
 
+def highest(t, y, start, stop):
+    """Highest value of y from start to stop."""
+    return float(_window(t, y, start, stop).max())
+
+
 def _window(t, y, start, stop):
     """Samples of y from start to stop, both ends interpolated."""
     t, y = _curve(t, y, "transient record")
@@ -255,6 +260,42 @@ def _inside(t, start):
 def _from(t, y, start):
     first = np.searchsorted(t, start, side="right")
     return np.concatenate(([start], t[first:])), np.concatenate(([np.interp(start, t, y)], y[first:]))
+
+
+# supply records
+
+def rising_edges(t, y, supply, low=0.3, high=0.7):
+    """Number of times y rises from below low to above high, both fractions of the supply at the same instant.
+
+    A rise is counted only after y has been below low, so a record that starts with y and the supply at 0 V
+    counts nothing until y has first been seen low against a supply above 0 V.
+    """
+    t, y = _curve(t, y, "transient record")
+    _, supply = _curve(t, supply, "supply record")
+    if not 0 < low < high <= 1:
+        raise MeasureError(f"levels must satisfy 0 < low < high <= 1, got {low} and {high}")
+    state = np.where(y < low * supply, -1, np.where(y > high * supply, 1, 0))
+    state = state[state != 0]
+    return int(np.count_nonzero((state[:-1] == -1) & (state[1:] == 1)))
+
+
+def pwl_reaches(points, fraction):
+    """Time at which a PWL waveform of (seconds, volts) points last rises through fraction of its final value."""
+    try:
+        times, volts = (np.array(values, dtype=float) for values in zip(*points))
+    except (TypeError, ValueError):
+        raise MeasureError(f"PWL points must be (seconds, volts) pairs of numbers, got {points!r}") from None
+    times, volts = _curve(times, volts, "PWL waveform")
+    if not 0 < fraction <= 1:
+        raise MeasureError(f"fraction must be above 0 and at most 1, got {fraction}")
+    if not volts[-1] > 0:
+        raise MeasureError(f"the PWL waveform ends at {volts[-1]:.4g} V, so it has no level to rise to")
+    level = fraction * volts[-1]
+    rising = np.flatnonzero((volts[:-1] < level) & (volts[1:] >= level))
+    if len(rising) == 0:
+        raise MeasureError(f"the PWL waveform never rises through {level:.4g} V")
+    k = rising[-1]
+    return float(_between(times[k], times[k + 1], volts[k], volts[k + 1], level))
 
 
 # loops
@@ -430,3 +471,13 @@ def worst(values, sense):
     if any(math.isnan(value) for value in values):
         raise MeasureError(f"NaN among the values {values}")
     return max(values) if sense == "max" else min(values)
+
+
+def farthest(values, target):
+    """The value farthest from target, the higher one where two lie equally far."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no values to take the farthest of")
+    if any(math.isnan(value) for value in values) or math.isnan(target):
+        raise MeasureError(f"NaN among the values {values} or the target {target}")
+    return max(values, key=lambda value: (abs(value - target), value))

@@ -58,6 +58,18 @@ class Session:
         return self.folder / name
 
 
+def corner_supply():
+    """The corner's supply in volts, as signoff hands it to a command bench."""
+    text = _required("SIGNOFF_VDD")
+    try:
+        volts = float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_VDD = {text} is not a number") from None
+    if not volts > 0:
+        raise SimulationError(f"SIGNOFF_VDD = {text} is not a supply")
+    return volts
+
+
 def _required(name):
     value = os.environ.get(name)
     if not value:

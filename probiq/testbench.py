@@ -6,29 +6,29 @@ SOURCE_OHMS = 50       # each side of the 100 ohm differential source
 SAMPLER_FARADS = 200e-15
 SET_OHMS = 10e3        # the lane's DAC, seen through its output resistance
 EN_OHMS = 50
+SUPPLY_OHMS = 1        # the board's supply, for records that drive vdda from a PWL source
 EDGE_SECONDS = 1e-9
 READY_FARADS = 50e-15
 
 
-def netlist(vset1, vset2, en="high", signal="ac", cell="probiq", dut=None):
+def netlist(vset1, vset2, en="high", signal="ac", cell="probiq", dut=None, supply=None, tracking=False):
     """The testbench around one probiq.
 
-    en is "high", "low", a wake time in seconds (en rises then, with a 1 ns edge), or a list of (seconds, high)
-    edges whose first entry, at time 0, gives the starting level. signal is "ac" (1 V
+    en is "high", "low", "supply" (tied to vdda), a wake time in seconds (en rises then, with a 1 ns edge), or a
+    list of (seconds, high) edges whose first entry, at time 0, gives the starting level. signal is "ac" (1 V
     differential small signal), "none", or a list of (frequency, volts peak differential) tones. dut, a list of
-    instance lines on the same nets, takes the place of the probiq instance.
+    instance lines on the same nets, takes the place of the probiq instance. supply, a list of (seconds, volts)
+    points, drives vdda from a PWL source behind SUPPLY_OHMS in place of the corner's DC supply. With tracking,
+    each set point is its value times vdda over the corner's supply, as from a DAC on the same supply.
     """
     lines = [
         "* A disabled filter floats on leakage alone, and at -20 C its operating point fails without a 1 Tohm",
         "* shunt on every node. The shunts add under 1 nA of supply current.",
         ".option rshunt=1e12",
-        "VDDA vdda 0 {vdd}",
-        f"VSET1 vset1_dac 0 DC {vset1:.6g}",
-        f"RSET1 vset1_dac vset1 {SET_OHMS:g}",
-        f"VSET2 vset2_dac 0 DC {vset2:.6g}",
-        f"RSET2 vset2_dac vset2 {SET_OHMS:g}",
-        _enable(en),
-        f"REN en_drive en {EN_OHMS:g}",
+        *_supply(supply),
+        *_set_point(1, vset1, tracking),
+        *_set_point(2, vset2, tracking),
+        *_enable(en),
         *(dut or [f"XDUT vdda 0 en vset1 vset2 inp inn outp outn vcm ready {cell}"]),
         "* the logic input that reads ready",
         f"CREADY ready 0 {READY_FARADS:g}",
@@ -44,14 +44,36 @@ def netlist(vset1, vset2, en="high", signal="ac", cell="probiq", dut=None):
     return "\n".join(lines)
 
 
+def _supply(points):
+    if points is None:
+        return ["VDDA vdda 0 {vdd}"]
+    times = [time for time, _ in points]
+    if not points or times[0] != 0 or any(later <= time for time, later in zip(times, times[1:])):
+        raise ValueError(f"supply points must start at time 0 and rise in time, got {points}")
+    levels = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+    return [f"VDDA vdda_source 0 PWL({levels})", f"RDDA vdda_source vdda {SUPPLY_OHMS:g}"]
+
+
+def _set_point(number, volts, tracking):
+    if tracking:
+        source = f"ESET{number} vset{number}_dac 0 vdda 0 {{{volts:.6g}/vdd}}"
+    else:
+        source = f"VSET{number} vset{number}_dac 0 DC {volts:.6g}"
+    return [source, f"RSET{number} vset{number}_dac vset{number} {SET_OHMS:g}"]
+
+
 def _enable(en):
+    if en == "supply":
+        return [f"REN vdda en {EN_OHMS:g}"]
     if en == "high":
-        return "VEN en_drive 0 DC {vdd}"
-    if en == "low":
-        return "VEN en_drive 0 DC 0"
-    if isinstance(en, (int, float)):
-        en = [(0.0, False), (en, True)]
-    return f"VEN en_drive 0 PWL({' '.join(_levels(en))})"
+        source = "VEN en_drive 0 DC {vdd}"
+    elif en == "low":
+        source = "VEN en_drive 0 DC 0"
+    else:
+        if isinstance(en, (int, float)):
+            en = [(0.0, False), (en, True)]
+        source = f"VEN en_drive 0 PWL({' '.join(_levels(en))})"
+    return [source, f"REN en_drive en {EN_OHMS:g}"]
 
 
 def _levels(edges):

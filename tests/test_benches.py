@@ -6,6 +6,7 @@ import sys
 import numpy as np
 import pytest
 
+from benches import brownout, powerup
 from benches.wake import schedule, wake_figures
 from probiq import testbench
 from probiq.filter import REGULATION_LOOP_DB, broken_loops, regulating
@@ -83,6 +84,33 @@ def test_ac_source_is_one_volt_differential():
 def test_wake_edge_takes_one_nanosecond():
     line = next(line for line in testbench.netlist(1.9, 1.86, en=20e-9).split("\n") if line.startswith("VEN"))
     assert line == "VEN en_drive 0 PWL(0 0 2e-08 0 2.1e-08 {vdd})"
+
+
+def test_default_supply_and_set_points_stay_dc():
+    lines = testbench.netlist(1.9, 1.86).split("\n")
+    assert lines[3:9] == ["VDDA vdda 0 {vdd}", "VSET1 vset1_dac 0 DC 1.9", "RSET1 vset1_dac vset1 10000",
+                          "VSET2 vset2_dac 0 DC 1.86", "RSET2 vset2_dac vset2 10000", "VEN en_drive 0 DC {vdd}"]
+
+
+def test_power_up_drives_the_supply_through_one_ohm_with_en_tied_to_it():
+    lines = testbench.netlist(2.1349, 2.0829, en="supply", supply=[(0.0, 0.0), (20e-9, 3.3)]).split("\n")
+    assert "VDDA vdda_source 0 PWL(0 0 2e-08 3.3)" in lines and "RDDA vdda_source vdda 1" in lines
+    assert "REN vdda en 50" in lines
+    assert not any(line.startswith(("VEN", "VDDA vdda ")) for line in lines)
+    assert "VSET1 vset1_dac 0 DC 2.1349" in lines
+
+
+def test_tracking_set_points_scale_with_the_supply():
+    lines = testbench.netlist(2.1349, 2.0829, en="supply", supply=[(0.0, 0.0), (20e-9, 3.3)], tracking=True).split("\n")
+    assert "ESET1 vset1_dac 0 vdda 0 {2.1349/vdd}" in lines and "RSET1 vset1_dac vset1 10000" in lines
+    assert "ESET2 vset2_dac 0 vdda 0 {2.0829/vdd}" in lines and "RSET2 vset2_dac vset2 10000" in lines
+    assert not any(line.startswith("VSET") for line in lines)
+
+
+@pytest.mark.parametrize("points", [[], [(1e-9, 0.0), (20e-9, 3.3)], [(0.0, 0.0), (20e-9, 3.3), (20e-9, 3.0)]])
+def test_supply_points_must_start_at_zero_and_rise_in_time(points):
+    with pytest.raises(ValueError):
+        testbench.netlist(1.9, 1.86, en="supply", supply=points)
 
 
 # saved operating point
@@ -270,3 +298,54 @@ def test_regulation_needs_gain_at_low_frequency_and_at_five_megahertz_on_both_ra
     assert not regulating((58.6, 60.0, -2.0, 8.0))
     assert not regulating((60.0, 58.6, 8.0, -2.0))
     assert regulating((REGULATION_LOOP_DB, REGULATION_LOOP_DB, 0.0, 0.0))
+
+
+# power-up and brown-out records
+
+def power_up_record():
+    """A 20 ns supply ramp, vdd1 rising after it with a 40 mV bump, vdd2 dipping 15 mV below ground, the enable
+    rising at 12 ns, and a 60 mA current spike."""
+    time = np.linspace(0, 300e-9, 6001)
+    supply = np.minimum(time / 20e-9, 1) * 3.3
+    after = np.maximum(time - 20e-9, 0)
+    vdd1 = Tuned.vdd1 * (1 - np.exp(-after / 10e-9)) + 0.04 * np.exp(-((time - 150e-9) / 5e-9) ** 2)
+    vdd2 = Tuned.vdd2 * (1 - np.exp(-after / 10e-9)) - 0.015 * np.exp(-((time - 10e-9) / 2e-9) ** 2)
+    current = 5e-3 + 60e-3 * np.exp(-((time - 25e-9) / 3e-9) ** 2)
+    return {"time": time, "v(xdut.vdd1)": vdd1, "v(xdut.vdd2)": vdd2,
+            "v(outp)": np.full_like(time, Tuned.output_cm + Tuned.output_diff / 2),
+            "v(outn)": np.full_like(time, Tuned.output_cm - Tuned.output_diff / 2),
+            "v(vdda)": supply, "i(vdda)": -current, "v(xdut.enable)": np.where(time > 12e-9, supply, 0.0)}
+
+
+def test_power_up_figures_take_the_whole_record():
+    figures = powerup.record_figures(power_up_record(), Tuned, 450e6, -250e6, 19e-9)
+    assert figures["vdd1_peak"] == pytest.approx(0.04, abs=2e-4)
+    assert figures["vdd2_peak"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["vdd2_min"] == pytest.approx(-0.015, abs=2e-4)
+    assert figures["vdd1_min"] == pytest.approx(0.0)
+    assert figures["supply_peak"] == pytest.approx(0.065, abs=1e-4)
+    assert figures["enable_rises"] == 1
+    # the bump holds vdd1 outside its 6.67 mV band until it decays, about 137 ns after 95 % of the supply
+    band = 0.02 * Tuned.edge / 450e6
+    assert figures["wake"] == figures["edge"] == pytest.approx(150e-9 + 5e-9 * math.sqrt(math.log(0.04 / band)) - 19e-9, abs=0.5e-9)
+
+
+def test_power_up_figures_fail_on_a_rail_that_does_not_settle():
+    table = power_up_record()
+    table["v(xdut.vdd2)"] = table["v(xdut.vdd2)"] + 0.05
+    with pytest.raises(MeasureError, match="still outside"):
+        powerup.record_figures(table, Tuned, 450e6, -250e6, 19e-9)
+
+
+def test_power_up_figures_need_every_vector():
+    table = power_up_record()
+    del table["v(xdut.enable)"]
+    with pytest.raises(KeyError):
+        powerup.record_figures(table, Tuned, 450e6, -250e6, 19e-9)
+
+
+def test_brown_out_dips_sit_either_side_of_the_falling_trip():
+    assert brownout.dips(2.2) == [("above", pytest.approx(2.25), 0), ("below", pytest.approx(2.15), 1), ("deep", 0.5, 1)]
+    points = brownout.supply_points(3.0, 0.5, 100e-9)
+    assert [time for time, _ in points] == pytest.approx([0, 20e-9, 40e-9, 140e-9, 160e-9])
+    assert [volts for _, volts in points] == [3.0, 3.0, 0.5, 0.5, 3.0]

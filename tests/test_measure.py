@@ -5,9 +5,10 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from probiq.measure import (MeasureError, band_noise_rms, dc_gain_db, edge_hz, harmonic_dbc,
+from probiq.measure import (MeasureError, band_noise_rms, dc_gain_db, edge_hz, farthest, harmonic_dbc, highest,
                             loop_margins, lowest, lowpass_peaking_db, mean_over, overshoot, peak, peaking_db,
-                            read_table, ripple_db, settling_time, time_below, tone, tone_gain_db, worst)
+                            pwl_reaches, read_table, rising_edges, ripple_db, settling_time, time_below, tone,
+                            tone_gain_db, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -555,3 +556,121 @@ def test_lowest_in_either_order_and_its_window():
         lowest(t, np.array([0.0, 1.0, 2.0, 3.0, 4.0]), 5.0, 50.0)
     with pytest.raises(MeasureError, match="NaN"):
         lowest(t, np.array([0.0, np.nan, 2.0, 3.0, 4.0]), 0.0, 40.0)
+
+
+def test_highest_in_either_order_and_its_window():
+    t = np.array([0.0, 10, 20, 30, 40])
+    assert highest(t, np.array([0.0, 0.06, 0.08, 0.01, 0.0]), 0.0, 40.0) == pytest.approx(0.08)
+    assert highest(t, np.array([0.0, 0.08, 0.06, 0.01, 0.0]), 0.0, 40.0) == pytest.approx(0.08)
+    # a current that only flows the other way peaks below zero
+    assert highest(t, np.array([-0.5, -0.2, -0.3, -0.4, -0.5]), 0.0, 40.0) == pytest.approx(-0.2)
+    assert highest(t, np.array([0.0, 0.08, 0.0, 0.0, 0.0]), 20.0, 40.0) == pytest.approx(0.0)
+    with pytest.raises(MeasureError, match="not inside"):
+        highest(t, np.array([0.0, 1.0, 2.0, 3.0, 4.0]), -5.0, 40.0)
+    with pytest.raises(MeasureError, match="NaN"):
+        highest(t, np.array([0.0, 1.0, np.inf, 3.0, 4.0]), 0.0, 40.0)
+
+
+# supply records
+
+def test_rising_edges_of_a_recorded_power_up():
+    # the enable follows the supply below 0.3 V, drops, rises at 12 ns, dips to 42 % at 16 ns (not counted) and
+    # drops to 15 % at 25 ns
+    table = read_table(CASES / "wrdata_powerup_enable.txt", ["time", "v(vdda)", "v(xdut.enable)"])
+    assert rising_edges(table["time"], table["v(xdut.enable)"], table["v(vdda)"]) == 2
+
+
+def test_rising_edges_follow_the_supply_at_each_instant():
+    # a steady 0.9 V is high against 1.2 V and low against 3.3 V, so a supply that rises and falls twice
+    # gives it two rises where the supply falls back
+    t = np.linspace(0, 100e-9, 101)
+    supply = 2.25 - 1.05 * np.cos(2 * np.pi * t / 50e-9)
+    assert rising_edges(t, np.full_like(t, 0.9), supply) == 2
+    # the same levels on a steady supply see nothing
+    assert rising_edges(t, np.full_like(t, 0.9), np.full_like(t, 3.3)) == 0
+
+
+def test_rising_edges_need_both_levels():
+    t = np.arange(8.0)
+    supply = np.full_like(t, 3.3)
+    # 65 % after 25 % is no rise yet, and 35 % between two highs is no low
+    assert rising_edges(t, supply * np.array([1, 0.25, 0.65, 0.35, 0.75, 0.35, 0.75, 1]), supply) == 1
+    assert rising_edges(t, supply * np.array([1, 0.25, 0.75, 0.25, 0.75, 0.25, 0.75, 1]), supply) == 3
+    # the rises, not the falls, of the same steps
+    assert rising_edges(t, supply * np.array([0, 0.0, 1, 1, 0, 0, 0, 0]), supply) == 1
+
+
+def test_rising_edges_of_an_input_tied_to_the_supply():
+    # never seen low, so a record from 0 V counts no rise
+    t = np.linspace(0, 20e-9, 41)
+    supply = 3.3 * t / 20e-9
+    assert rising_edges(t, supply, supply) == 0
+    assert rising_edges(t, np.zeros_like(t), supply) == 0
+
+
+def test_rising_edges_refuse():
+    t = np.arange(4.0)
+    supply = np.full(4, 3.3)
+    with pytest.raises(MeasureError, match="nan"):
+        read_table(CASES / "wrdata_powerup_enable_nan.txt", ["time", "v(vdda)", "v(xdut.enable)"])
+    with pytest.raises(MeasureError, match="one length"):
+        rising_edges(t, np.zeros(4), supply[:3])
+    with pytest.raises(MeasureError, match="NaN"):
+        rising_edges(t, np.array([0.0, np.nan, 3.3, 3.3]), supply)
+    with pytest.raises(MeasureError, match="NaN"):
+        rising_edges(t, np.zeros(4), np.array([0.0, np.nan, 3.3, 3.3]))
+    with pytest.raises(MeasureError, match="at least two"):
+        rising_edges([], [], [])
+    with pytest.raises(MeasureError, match="levels"):
+        rising_edges(t, np.zeros(4), supply, low=0.7, high=0.3)
+
+
+def test_pwl_reaches_on_a_ramp():
+    assert pwl_reaches([(0.0, 0.0), (20e-9, 3.3)], 0.95) == pytest.approx(19e-9)
+    assert pwl_reaches([(0.0, 0.0), (5e-6, 3.0)], 0.95) == pytest.approx(4.75e-6)
+    # a ramp that starts late
+    assert pwl_reaches([(0.0, 0.0), (10e-9, 0.0), (110e-9, 3.6)], 0.95) == pytest.approx(105e-9)
+
+
+def test_pwl_reaches_on_the_return_of_a_dip():
+    dip = [(0.0, 3.3), (20e-9, 3.3), (40e-9, 0.5), (140e-9, 0.5), (160e-9, 3.3)]
+    assert pwl_reaches(dip, 0.95) == pytest.approx(140e-9 + 20e-9 * (3.135 - 0.5) / 2.8)
+    # two dips: the last return counts
+    twice = [*dip, (180e-9, 3.3), (190e-9, 2.0), (200e-9, 2.0), (210e-9, 3.3)]
+    assert pwl_reaches(twice, 0.95) == pytest.approx(200e-9 + 10e-9 * (3.135 - 2.0) / 1.3)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([], "pairs"),
+    ([(0.0, 0.0), (20e-9,)], "pairs"),
+    ([(0.0, 0.0), (20e-9, "3.3 V")], "pairs"),
+    ([(0.0, 0.0)], "at least two"),
+    ([(0.0, 0.0), (20e-9, 3.3), (20e-9, 3.0)], "not strictly increasing"),
+    ([(0.0, 0.0), (20e-9, float("nan"))], "NaN"),
+    ([(0.0, 3.3), (20e-9, 0.0)], "no level"),
+    ([(0.0, 3.3), (20e-9, 3.3)], "never rises"),
+])
+def test_pwl_reaches_refuses(points, message):
+    with pytest.raises(MeasureError, match=message):
+        pwl_reaches(points, 0.95)
+
+
+def test_farthest_in_either_order():
+    assert farthest([1, 1, 2, 1], 1) == 2
+    assert farthest([1, 0, 1], 1) == 0
+    assert farthest([0, 0, -1], 0) == -1
+    assert farthest([-1, 0, 0], 0) == -1
+    # equally far on both sides: the higher, in either order
+    assert farthest([0, 1, 2], 1) == 2
+    assert farthest([2, 1, 0], 1) == 2
+    assert farthest([3, 1, -2], 1) == -2
+    assert farthest([-2, 1, 3], 1) == -2
+
+
+def test_farthest_refuses():
+    with pytest.raises(MeasureError, match="no values"):
+        farthest([], 1)
+    with pytest.raises(MeasureError, match="NaN"):
+        farthest([1, float("nan")], 1)
+    with pytest.raises(ValueError):
+        farthest(["one"], 1)

@@ -1,0 +1,60 @@
+"""Brown-out: supply dips with en high at the 180 MHz tuning, timed from the supply's return reaching 95 %."""
+
+from benches import powerup, supply_trip, wake
+from probiq import filter, measure, ngspice
+
+EDGE = 180e6
+DIP_AT = 20e-9
+FALL = 20e-9
+MARGIN = 0.05
+DEEP = 0.5
+# time at the bottom of each dip
+WIDTHS = {"100ns": 100e-9, "1us": 1e-6}
+MAX_STEP = {100e-9: 0.2e-9, 1e-6: 1e-9}
+STEP = 0.2e-9
+WINDOW = 200e-9
+TAIL = 1e-9
+
+
+def dips(falling):
+    """(label, bottom, rises of the enable that the dip should give) of each dip depth."""
+    return [("above", falling + MARGIN, 0), ("below", falling - MARGIN, 1), ("deep", DEEP, 1)]
+
+
+def supply_points(vdd, bottom, width):
+    return [(0.0, vdd), (DIP_AT, vdd), (DIP_AT + FALL, bottom), (DIP_AT + FALL + width, bottom),
+            (DIP_AT + 2 * FALL + width, vdd)]
+
+
+def main():
+    session = ngspice.Session()
+    bench = filter.Filter(session)
+    vdd = ngspice.corner_supply()
+    rising, falling = supply_trip.thresholds(session, vdd)
+    print(f"trip_rising_v = {rising:.4f}")
+    print(f"trip_falling_v = {falling:.4f}")
+    tuned = bench.tune(EDGE)
+    rail1, rail2 = wake.sensitivities(bench, tuned)
+
+    found = []
+    errors = []
+    for depth, bottom, expected in dips(falling):
+        for name, width in WIDTHS.items():
+            label = f"{depth}_{name}"
+            before = ngspice.cpu_seconds()
+            supply = supply_points(vdd, bottom, width)
+            start = measure.pwl_reaches(supply, powerup.REACHED)
+            # run a little past the window, because ngspice may stop a rounding error short of its stop time
+            _, table = bench.transient(f"brownout_{label}", tuned.vset1, tuned.vset2, start + WINDOW + TAIL,
+                                       powerup.VECTORS, en="high", step=STEP, max_step=MAX_STEP[width], supply=supply)
+            figures = powerup.record_figures(table, tuned, rail1, rail2, start)
+            print(f"dip_{label}_v = {bottom:.4f}")
+            powerup.print_record("brownout", label, figures, ngspice.cpu_seconds() - before)
+            found.append(figures)
+            errors.append(figures["enable_rises"] - expected)
+    powerup.print_worst("brownout", found, measure.farthest(errors, 0))
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()
