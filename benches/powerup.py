@@ -1,6 +1,7 @@
 """Power-up from the supply with en tied to it, timed from the supply reaching 95 % with the wake's criterion."""
 
 import argparse
+import math
 
 from benches import wake
 from probiq import filter, measure, ngspice
@@ -26,10 +27,14 @@ VECTORS = [*wake.RAILS, "v(outp)", "v(outn)", "v(vdda)", "i(vdda)", ENABLE]
 
 def record_figures(table, tuned, rail1, rail2, start):
     """The wake's criterion from start, each rail's peak over its tuned value and its lowest value, the supply
-    current's peak and the enable's rises, each over the whole record."""
+    current's peak and the enable's rises, each over the whole record.
+
+    A part of the criterion that has not settled by the end of the record takes an infinite time. It is printed
+    as inf, which signoff reads as no value, so its row fails while the peaks and counts are still judged.
+    """
     time = table["time"]
     begin, end = time[0], time[-1]
-    figures = wake.settling(table, tuned, rail1, rail2, start, end)
+    figures = wake.settling(table, tuned, rail1, rail2, start, end, late=math.inf)
     for rail, vector, final in zip(("vdd1", "vdd2"), wake.RAILS, (tuned.vdd1, tuned.vdd2)):
         figures[f"{rail}_peak"] = measure.overshoot(time, table[vector], final, begin, end)
         figures[f"{rail}_min"] = measure.lowest(time, table[vector], begin, end)
@@ -64,13 +69,14 @@ def print_worst(bench_name, found, rises):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--records", nargs="+", choices=list(RECORDS), default=list(RECORDS))
-    chosen = parser.parse_args().records
+    parser.add_argument("--max-step", type=float, help="one maximum step in seconds for every record")
+    options = parser.parse_args()
 
     bench = filter.Filter(ngspice.Session())
     vdd = ngspice.corner_supply()
     tunings = {}
     found = []
-    for label in chosen:
+    for label in options.records:
         edge, ramp, tracking = RECORDS[label]
         if edge not in tunings:
             tuned = bench.tune(edge)
@@ -81,7 +87,7 @@ def main():
         start = measure.pwl_reaches(supply, REACHED)
         # run a little past the window, because ngspice may stop a rounding error short of its stop time
         _, table = bench.transient(f"powerup{label}", tuned.vset1, tuned.vset2, start + WINDOW + TAIL, VECTORS,
-                                   en="supply", step=STEP, max_step=MAX_STEP[ramp], supply=supply, tracking=tracking)
+                                   en="supply", step=STEP, max_step=options.max_step or MAX_STEP[ramp], supply=supply, tracking=tracking)
         figures = record_figures(table, tuned, rail1, rail2, start)
         print_record("powerup", label, figures, ngspice.cpu_seconds() - before)
         found.append(figures)

@@ -51,19 +51,28 @@ def schedule(gaps, first=FIRST_WAKE, full_on=FULL_ON, gap_on=GAP_ON):
     return edges, wakes
 
 
-def settling(table, tuned, rail1, rail2, start, stop):
+def settling(table, tuned, rail1, rail2, start, stop, late=None):
     """Settling of the edge, the output common mode and the differential output from start, in a record cut at
-    stop, and the latest of the three as "wake"."""
+    stop, and the latest of the three as "wake".
+
+    A part still outside its band at stop raises measure.Unsettled, unless late is given, which then takes the
+    place of its time.
+    """
     time = table["time"]
     inside = time <= stop
     error = (np.abs(rail1 * (table[RAILS[0]] - tuned.vdd1)) + np.abs(rail2 * (table[RAILS[1]] - tuned.vdd2))) / tuned.edge
     common = (table["v(outp)"] + table["v(outn)"]) / 2
     differential = table["v(outp)"] - table["v(outn)"]
-    times = {
-        "edge": measure.settling_time(time[inside], error[inside], 0.0, EDGE_BAND, start),
-        "cm": measure.settling_time(time[inside], common[inside], tuned.output_cm, CM_BAND, start),
-        "diff": measure.settling_time(time[inside], differential[inside], tuned.output_diff, DIFF_BAND, start),
-    }
+    parts = {"edge": (error, 0.0, EDGE_BAND), "cm": (common, tuned.output_cm, CM_BAND),
+             "diff": (differential, tuned.output_diff, DIFF_BAND)}
+    times = {}
+    for part, (values, final, band) in parts.items():
+        try:
+            times[part] = measure.settling_time(time[inside], values[inside], final, band, start)
+        except measure.Unsettled:
+            if late is None:
+                raise
+            times[part] = late
     return {"wake": max(times.values()), **times}
 
 

@@ -11,6 +11,10 @@ class MeasureError(ValueError):
     """A measurement that can't be made from the data it was given."""
 
 
+class Unsettled(MeasureError):
+    """A record that ends before the signal has settled."""
+
+
 # wrdata tables
 
 def read_table(path, names):
@@ -197,7 +201,7 @@ def settling_time(t, y, final, band, start):
     times, values = _from(t, y, start)
     outside = np.abs(values - final) > band
     if outside[-1]:
-        raise MeasureError(
+        raise Unsettled(
             f"still outside {final:.4g} +- {band:.3g} at the end of the record "
             f"({values[-1]:.6g} at {times[-1]:.4g} s)")
     if not outside.any():

@@ -19,15 +19,15 @@ def netlist(vset1, vset2, en="high", signal="ac", cell="probiq", dut=None, suppl
     differential small signal), "none", or a list of (frequency, volts peak differential) tones. dut, a list of
     instance lines on the same nets, takes the place of the probiq instance. supply, a list of (seconds, volts)
     points, drives vdda from a PWL source behind SUPPLY_OHMS in place of the corner's DC supply. With tracking,
-    each set point is its value times vdda over the corner's supply, as from a DAC on the same supply.
+    each set point is its value times the supply over the corner's supply, as from a DAC on the same supply.
     """
     lines = [
         "* A disabled filter floats on leakage alone, and at -20 C its operating point fails without a 1 Tohm",
         "* shunt on every node. The shunts add under 1 nA of supply current.",
         ".option rshunt=1e12",
         *_supply(supply),
-        *_set_point(1, vset1, tracking),
-        *_set_point(2, vset2, tracking),
+        *_set_point(1, vset1, tracking, supply),
+        *_set_point(2, vset2, tracking, supply),
         *_enable(en),
         *(dut or [f"XDUT vdda 0 en vset1 vset2 inp inn outp outn vcm ready {cell}"]),
         "* the logic input that reads ready",
@@ -54,9 +54,12 @@ def _supply(points):
     return [f"VDDA vdda_source 0 PWL({levels})", f"RDDA vdda_source vdda {SUPPLY_OHMS:g}"]
 
 
-def _set_point(number, volts, tracking):
+def _set_point(number, volts, tracking, supply):
     if tracking:
-        source = f"ESET{number} vset{number}_dac 0 vdda 0 {{{volts:.6g}/vdd}}"
+        # The set points follow the source and not vdda, whose drop across SUPPLY_OHMS would move their final
+        # values by the order of the edge's 2 % band.
+        node = "vdda" if supply is None else "vdda_source"
+        source = f"ESET{number} vset{number}_dac 0 {node} 0 {{{volts:.6g}/vdd}}"
     else:
         source = f"VSET{number} vset{number}_dac 0 DC {volts:.6g}"
     return [source, f"RSET{number} vset{number}_dac vset{number} {SET_OHMS:g}"]

@@ -102,9 +102,11 @@ def test_power_up_drives_the_supply_through_one_ohm_with_en_tied_to_it():
 
 def test_tracking_set_points_scale_with_the_supply():
     lines = testbench.netlist(2.1349, 2.0829, en="supply", supply=[(0.0, 0.0), (20e-9, 3.3)], tracking=True).split("\n")
-    assert "ESET1 vset1_dac 0 vdda 0 {2.1349/vdd}" in lines and "RSET1 vset1_dac vset1 10000" in lines
-    assert "ESET2 vset2_dac 0 vdda 0 {2.0829/vdd}" in lines and "RSET2 vset2_dac vset2 10000" in lines
+    assert "ESET1 vset1_dac 0 vdda_source 0 {2.1349/vdd}" in lines and "RSET1 vset1_dac vset1 10000" in lines
+    assert "ESET2 vset2_dac 0 vdda_source 0 {2.0829/vdd}" in lines and "RSET2 vset2_dac vset2 10000" in lines
     assert not any(line.startswith("VSET") for line in lines)
+    lines = testbench.netlist(2.1349, 2.0829, tracking=True).split("\n")
+    assert "ESET1 vset1_dac 0 vdda 0 {2.1349/vdd}" in lines
 
 
 @pytest.mark.parametrize("points", [[], [(1e-9, 0.0), (20e-9, 3.3)], [(0.0, 0.0), (20e-9, 3.3), (20e-9, 3.0)]])
@@ -330,11 +332,16 @@ def test_power_up_figures_take_the_whole_record():
     assert figures["wake"] == figures["edge"] == pytest.approx(150e-9 + 5e-9 * math.sqrt(math.log(0.04 / band)) - 19e-9, abs=0.5e-9)
 
 
-def test_power_up_figures_fail_on_a_rail_that_does_not_settle():
+def test_power_up_time_is_infinite_for_a_rail_that_does_not_settle():
     table = power_up_record()
     table["v(xdut.vdd2)"] = table["v(xdut.vdd2)"] + 0.05
+    figures = powerup.record_figures(table, Tuned, 450e6, -250e6, 19e-9)
+    assert figures["wake"] == figures["edge"] == math.inf
+    assert figures["cm"] == figures["diff"] == 0.0
+    assert figures["vdd2_peak"] == pytest.approx(0.05, abs=1e-4)
+    # the wake bench still fails on it
     with pytest.raises(MeasureError, match="still outside"):
-        powerup.record_figures(table, Tuned, 450e6, -250e6, 19e-9)
+        wake_figures(table, [("full", 19e-9, 300e-9)], Tuned, 450e6, -250e6)
 
 
 def test_power_up_figures_need_every_vector():
