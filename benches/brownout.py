@@ -30,7 +30,7 @@ def main():
     session = ngspice.Session()
     bench = filter.Filter(session)
     vdd = ngspice.corner_supply()
-    rising, falling = supply_trip.thresholds(session, vdd)
+    rising, falling, _ = supply_trip.thresholds(session, vdd)
     print(f"trip_rising_v = {rising:.4f}")
     print(f"trip_falling_v = {falling:.4f}")
     tuned = bench.tune(EDGE)
