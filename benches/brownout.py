@@ -1,5 +1,7 @@
 """Brown-out: supply dips with en high at the 180 MHz tuning, timed from the supply's return reaching 95 %."""
 
+import argparse
+
 from benches import powerup, supply_trip, wake
 from probiq import filter, measure, ngspice
 
@@ -27,6 +29,10 @@ def supply_points(vdd, bottom, width):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--max-step", type=float, help="one maximum step in seconds for every record")
+    options = parser.parse_args()
+
     session = ngspice.Session()
     bench = filter.Filter(session)
     vdd = ngspice.corner_supply()
@@ -46,7 +52,7 @@ def main():
             start = measure.pwl_reaches(supply, powerup.REACHED)
             # run a little past the window, because ngspice may stop a rounding error short of its stop time
             _, table = bench.transient(f"brownout_{label}", tuned.vset1, tuned.vset2, start + WINDOW + TAIL,
-                                       powerup.VECTORS, en="high", step=STEP, max_step=MAX_STEP[width], supply=supply)
+                                       powerup.VECTORS, en="high", step=STEP, max_step=options.max_step or MAX_STEP[width], supply=supply)
             figures = powerup.record_figures(table, tuned, rail1, rail2, start)
             print(f"dip_{label}_v = {bottom:.4f}")
             powerup.print_record("brownout", label, figures, ngspice.cpu_seconds() - before)

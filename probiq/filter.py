@@ -92,6 +92,37 @@ def broken_loops(text):
     return "\n".join(lines)
 
 
+SEED_NET = "seed_enable"
+
+
+def seeded(text):
+    """probiq_seed: probiq with the internal enable driven from en instead of the supply detector.
+
+    The detector is kept, with its output on a net of its own, so that its nodes are solved too.
+    """
+    found = re.search(r"(?ims)^\.subckt\s+probiq\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise ngspice.SimulationError("the netlist holds no .subckt probiq")
+    lines = found[0].split("\n")
+    monitors = [number for number, line in enumerate(lines) if re.match(r"(?i)x\S*\s.*\ssupply_monitor\b", line)]
+    if len(monitors) != 1:
+        raise ngspice.SimulationError(f"probiq holds {len(monitors)} supply_monitor instances, not one")
+    words = lines[monitors[0]].split()
+    en, enable = words[3:5]
+    words[4] = SEED_NET
+    lines[monitors[0]] = " ".join(words)
+    lines[0] = re.sub(r"(?i)^\.subckt\s+probiq\b", ".subckt probiq_seed", lines[0])
+    lines.insert(1, f"VSEED {enable} {en} DC 0")
+    lines[-1] = ".ends probiq_seed"
+    return "\n".join(lines)
+
+
+def gated(text):
+    """Whether probiq's bias and rails are enabled through a supply detector."""
+    found = re.search(r"(?ims)^\.subckt\s+probiq\s.*?^\.ends\b", text)
+    return bool(found) and bool(re.search(r"(?im)^x\S*\s.*\ssupply_monitor\b", found[0]))
+
+
 def regulating(gains):
     """Whether loop gains (low1, low2, unity1, unity2) in dB count as both rails in regulation."""
     low1, low2, unity1, unity2 = gains
@@ -119,9 +150,23 @@ class Filter:
         """.nodeset lines from the saved operating point nearest vset1, made first if none is near."""
         if not self.starts or min(abs(saved - vset1) for saved in self.starts) > START_SPAN:
             name = f"start{len(self.starts) + 1}"
-            self.session.run(name, testbench.netlist(vset1, vset2, cell=self.cell), f"op\nprint all > {name}_op.txt")
+            circuit = testbench.netlist(vset1, vset2, cell=self.cell)
+            # Source stepping takes the supply through the detector's trip, where the enable turns the bias and
+            # both rails off, and the whole filter's operating point then fails from a cold start. It converges
+            # from the operating point of the same circuit with the enable taken from en.
+            if self.cell == "probiq" and gated(self.session.circuits()):
+                circuit = "\n".join([circuit, self.seed(vset1, vset2, name)])
+            self.session.run(name, circuit, f"op\nprint all > {name}_op.txt")
             self.starts[vset1] = ngspice.nodesets(self.session.path(f"{name}_op.txt"))
         return self.starts[min(self.starts, key=lambda saved: abs(saved - vset1))]
+
+    def seed(self, vset1, vset2, name):
+        """.nodeset lines from the operating point of probiq_seed, without its own detector output."""
+        name = f"{name}_seed"
+        body = "\n".join([seeded(self.session.circuits()), testbench.netlist(vset1, vset2, cell="probiq_seed")])
+        self.session.run(name, body, f"op\nprint all > {name}_op.txt")
+        lines = ngspice.nodesets(self.session.path(f"{name}_op.txt")).split("\n")
+        return "\n".join(line for line in lines if f".{SEED_NET})" not in line)
 
     def netlist(self, vset1, vset2, **options):
         """The testbench, starting from a saved operating point."""

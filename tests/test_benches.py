@@ -9,7 +9,7 @@ import pytest
 from benches import brownout, powerup
 from benches.wake import schedule, wake_figures
 from probiq import testbench
-from probiq.filter import REGULATION_LOOP_DB, broken_loops, regulating
+from probiq.filter import REGULATION_LOOP_DB, broken_loops, gated, regulating, seeded
 from probiq.measure import MeasureError
 from probiq.ngspice import SimulationError, cpu_seconds, nodesets, printed
 
@@ -62,6 +62,34 @@ def test_broken_loops_needs_rails_that_sense_themselves():
 def test_broken_loops_needs_the_top_level():
     with pytest.raises(SimulationError):
         broken_loops(".subckt gm_cell inp inn outp outn vdd1 vdd2 vssa\n.ends gm_cell\n")
+
+
+# operating-point seed for the gated design
+
+def test_seed_takes_the_enable_from_en_and_keeps_the_detector():
+    text = open(f"{CASES}/probiq_top_gated.sp").read()
+    lines = seeded(text).split("\n")
+    assert lines[0].startswith(".subckt probiq_seed ") and lines[-1] == ".ends probiq_seed"
+    assert "VSEED enable en DC 0" in lines
+    assert "XMON vdda vssa en seed_enable supply_monitor" in lines
+    # every other user of enable is left alone
+    assert "XRAILS vdda vssa enable start vset1 vset2 vdd1 vdd2 vdd1 vdd2 nbias late ready rail_pair" in lines
+    assert "XW8 enable vssa cparasitic c=100f" in lines
+
+
+def test_seed_needs_exactly_one_detector():
+    with pytest.raises(SimulationError):
+        seeded(open(f"{CASES}/probiq_top.sp").read())
+    text = open(f"{CASES}/probiq_top_gated.sp").read()
+    doubled = text.replace("XMON vdda vssa en enable supply_monitor", "XMON vdda vssa en enable supply_monitor\nXMON2 vdda vssa en enable supply_monitor")
+    with pytest.raises(SimulationError):
+        seeded(doubled)
+
+
+def test_only_the_gated_design_is_seeded():
+    assert gated(open(f"{CASES}/probiq_top_gated.sp").read())
+    assert not gated(open(f"{CASES}/probiq_top.sp").read())
+    assert not gated("")
 
 
 # testbench
