@@ -46,6 +46,9 @@ def record_figures(table, tuned, rail1, rail2, start):
 
 
 def print_record(bench_name, label, figures, cpu):
+    late = [part for part in ("edge", "cm", "diff") if math.isinf(figures[part])]
+    if late:
+        print(f"{label}: {', '.join(late)} still outside the band {WINDOW * 1e9:.0f} ns after the supply reached 95 %")
     print(f"{bench_name}_{label}_ns = {figures['wake'] * 1e9:.2f}")
     for part in ("edge", "cm", "diff"):
         print(f"{bench_name}_{part}_{label}_ns = {figures[part] * 1e9:.2f}")
