@@ -52,7 +52,8 @@ def main():
             start = measure.pwl_reaches(supply, powerup.REACHED)
             # run a little past the window, because ngspice may stop a rounding error short of its stop time
             _, table = bench.transient(f"brownout_{label}", tuned.vset1, tuned.vset2, start + WINDOW + TAIL,
-                                       powerup.VECTORS, en="high", step=STEP, max_step=options.max_step or MAX_STEP[width], supply=supply)
+                                       powerup.VECTORS, en="high", step=STEP,
+                                       max_step=options.max_step or MAX_STEP[width], supply=supply)
             figures = powerup.record_figures(table, tuned, rail1, rail2, start)
             print(f"dip_{label}_v = {bottom:.4f}")
             powerup.print_record("brownout", label, figures, ngspice.cpu_seconds() - before)

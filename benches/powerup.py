@@ -91,7 +91,8 @@ def main():
         start = measure.pwl_reaches(supply, REACHED)
         # run a little past the window, because ngspice may stop a rounding error short of its stop time
         _, table = bench.transient(f"powerup{label}", tuned.vset1, tuned.vset2, start + WINDOW + TAIL, VECTORS,
-                                   en="supply", step=STEP, max_step=options.max_step or MAX_STEP[ramp], supply=supply, tracking=tracking)
+                                   en="supply", step=STEP, max_step=options.max_step or MAX_STEP[ramp],
+                                   supply=supply, tracking=tracking)
         figures = record_figures(table, tuned, rail1, rail2, start)
         print_record("powerup", label, figures, ngspice.cpu_seconds() - before)
         found.append(figures)
