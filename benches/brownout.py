@@ -12,7 +12,8 @@ MARGIN = 0.05
 DEEP = 0.5
 # time at the bottom of each dip
 WIDTHS = {"100ns": 100e-9, "1us": 1e-6}
-MAX_STEP = {100e-9: 0.2e-9, 1e-6: 1e-9}
+# Every dip keeps the 0.2 ns maximum step all through. At 1 ns on the 1 us dips, the return from 0.5 V at typical
+# gave vdd2 +644 mV against +1.9 mV at 0.2 ns, although the shallower dips agreed to 0.2 mV.
 STEP = 0.2e-9
 WINDOW = 200e-9
 TAIL = 1e-9
@@ -53,7 +54,7 @@ def main():
             # run a little past the window, because ngspice may stop a rounding error short of its stop time
             _, table = bench.transient(f"brownout_{label}", tuned.vset1, tuned.vset2, start + WINDOW + TAIL,
                                        powerup.VECTORS, en="high", step=STEP,
-                                       max_step=options.max_step or MAX_STEP[width], supply=supply)
+                                       max_step=options.max_step or STEP, supply=supply)
             figures = powerup.record_figures(table, tuned, rail1, rail2, start)
             print(f"dip_{label}_v = {bottom:.4f}")
             powerup.print_record("brownout", label, figures, ngspice.cpu_seconds() - before)

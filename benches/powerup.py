@@ -14,9 +14,10 @@ RECORDS = {
     "180_5us": (180e6, 5e-6, False),
     "150_20ns_tracking": (150e6, 20e-9, True),
 }
-# The slow ramps take a larger maximum step, because gear with reltol 1e-4 still cuts its steps down around the
-# start. On the design of commit 8e46b1a at typical, the 1 us and 5 us records gave the same rail and supply
-# current peaks at these steps as at 0.2 ns, to 0.1 mV and 0.1 mA, for 6 and 11 CPU s instead of 31 and 95.
+# The slow ramps take a larger maximum step, because gear with reltol 1e-4 still cuts its steps down around a start
+# in the middle of a ramp. At typical, the 1 us and 5 us records gave the same rail and supply current peaks at
+# these steps as at 0.2 ns, to 0.2 mV and 0.1 mA, for 6 to 18 CPU s instead of 31 to 109, both on the design of
+# commit 8e46b1a and with the supply detector. A fast edge after a long flat stretch is another matter (brownout).
 MAX_STEP = {20e-9: 0.2e-9, 100e-9: 0.2e-9, 1e-6: 1e-9, 5e-6: 2e-9}
 STEP = 0.2e-9
 REACHED = 0.95
