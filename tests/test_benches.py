@@ -9,7 +9,7 @@ import pytest
 from benches import brownout, powerup
 from benches.wake import schedule, wake_figures
 from probiq import testbench
-from probiq.filter import REGULATION_LOOP_DB, broken_loops, gated, regulating, seeded
+from probiq.filter import REGULATION_LOOP_DB, broken_loops, regulating, seed_circuit
 from probiq.measure import MeasureError
 from probiq.ngspice import SimulationError, cpu_seconds, nodesets, printed
 
@@ -39,6 +39,24 @@ def test_printed_rejects_missing_or_garbled_values(text):
         printed(text, "rail1")
 
 
+# seed of a cold op
+
+def test_seed_circuit_puts_a_buffer_in_the_detector_place():
+    text = seed_circuit(open(f"{CASES}/probiq_top_monitor.sp").read())
+    lines = text.split("\n")
+    assert ".subckt supply_monitor_seed vdda vssa en enable" in lines
+    top = lines[lines.index(next(line for line in lines if line.startswith(".subckt probiq_seed"))):]
+    assert top[-1] == ".ends probiq_seed"
+    assert "XMON vdda vssa en enable supply_monitor_seed" in top
+    assert not any(line.split(";")[0].split()[-1:] == ["supply_monitor"] for line in top)
+    assert sum(line.startswith("XRAILS") for line in top) == 1
+
+
+def test_seed_circuit_needs_exactly_one_detector():
+    with pytest.raises(SimulationError, match="0 supply_monitor"):
+        seed_circuit(open(f"{CASES}/probiq_top.sp").read())
+
+
 # loop break for the stability bench
 
 def test_broken_loops_moves_sense_onto_the_injection_sources():
@@ -62,34 +80,6 @@ def test_broken_loops_needs_rails_that_sense_themselves():
 def test_broken_loops_needs_the_top_level():
     with pytest.raises(SimulationError):
         broken_loops(".subckt gm_cell inp inn outp outn vdd1 vdd2 vssa\n.ends gm_cell\n")
-
-
-# operating-point seed for the gated design
-
-def test_seed_takes_the_enable_from_en_and_keeps_the_detector():
-    text = open(f"{CASES}/probiq_top_gated.sp").read()
-    lines = seeded(text).split("\n")
-    assert lines[0].startswith(".subckt probiq_seed ") and lines[-1] == ".ends probiq_seed"
-    assert "VSEED enable en DC 0" in lines
-    assert "XMON vdda vssa en seed_enable supply_monitor" in lines
-    # every other user of enable is left alone
-    assert "XRAILS vdda vssa enable start vset1 vset2 vdd1 vdd2 vdd1 vdd2 nbias late ready rail_pair" in lines
-    assert "XW8 enable vssa cparasitic c=100f" in lines
-
-
-def test_seed_needs_exactly_one_detector():
-    with pytest.raises(SimulationError):
-        seeded(open(f"{CASES}/probiq_top.sp").read())
-    text = open(f"{CASES}/probiq_top_gated.sp").read()
-    doubled = text.replace("XMON vdda vssa en enable supply_monitor", "XMON vdda vssa en enable supply_monitor\nXMON2 vdda vssa en enable supply_monitor")
-    with pytest.raises(SimulationError):
-        seeded(doubled)
-
-
-def test_only_the_gated_design_is_seeded():
-    assert gated(open(f"{CASES}/probiq_top_gated.sp").read())
-    assert not gated(open(f"{CASES}/probiq_top.sp").read())
-    assert not gated("")
 
 
 # testbench
