@@ -13,7 +13,7 @@ WIRE_FARADS = 100e-15
 
 # supply sweep, up and back down
 # Near a threshold the comparator's output moves on tens of nA, so a sweep lags it by about the square root of
-# its slope: 15 mV at 2 ms a way, about 2 mV at 100 ms.
+# its slope. 100 ms a way leaves about 2 mV.
 RAMP = 100e-3
 HOLD = 1e-3
 POINTS = 4000

@@ -7,7 +7,6 @@
 XMPD top top vdda vdda sg13_hv_pmos w=0.5u l=20u ; about 6 uA a square at the trip, near the PMOS zero-TC density
 XRA top tap vssa rppd w=0.5u l=2200u
 XRB tap vssa vssa rppd w=0.5u l=17800u ; 20000 um in all, about 10 Mohm, so the branch draws about 0.2 uA at 3.6 V
-XCS vdda tap cap_cmim w=14u l=14u ; 0.3 pF against XMN's gate, so a fast supply ramp lifts tap ahead of the divider
 
 * comparator, XMN against a copy of the reference current
 * The hysteresis is in the copy. While good is low XMPX adds to XMPM, so the rising trip needs more current in
@@ -19,6 +18,8 @@ XMSX extra good vdda vdda sg13_hv_pmos w=0.5u l=0.4u ; on the source side, so go
 XMN sense tap vssa vssa sg13_hv_nmos w=0.5u l=120u ; near the NMOS zero-TC density at the trip
 
 * good
+* It is static only for supply ramps slower than about 100 us. On a faster ramp sense starts at vssa while top
+* follows vdda through the mirror gates, so good rises with the supply at 1.1 to 2.2 V and not at its threshold.
 XI1P good sense vdda vdda sg13_hv_pmos w=0.5u l=2u ; long, so a slow input draws little crowbar current
 XI1N good sense vssa vssa sg13_hv_nmos w=0.5u l=2u ; as XI1P
 
