@@ -5,9 +5,9 @@ from pathlib import Path
 from probiq import measure, netlist, ngspice
 
 SOURCE_OHMS = 1
-# The pass devices' n-wells alone put far more than this on vdda. With none, the supply node behind 1 ohm was too
-# stiff for the timestep control as good fell.
-SUPPLY_FARADS = 10e-12
+# Capacitance on vdda keeps the node behind 1 ohm from being too stiff for the timestep control as enable
+# switches. With none, and still with 10 pF in one mismatch sample, the run stopped on a too-small timestep.
+SUPPLY_FARADS = 100e-12
 EN_OHMS = 50
 WIRE_FARADS = 100e-15
 
