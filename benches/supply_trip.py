@@ -5,15 +5,15 @@ from pathlib import Path
 from probiq import measure, netlist, ngspice
 
 SOURCE_OHMS = 1
-# The pass devices' n-wells alone put far more than this on vdda. With none, the supply node behind 1 ohm was too
-# stiff for the timestep control as good fell.
-SUPPLY_FARADS = 10e-12
+# Capacitance on vdda keeps the node behind 1 ohm from being too stiff for the timestep control as enable
+# switches. With none, and still with 10 pF in one mismatch sample, the run stopped on a too-small timestep.
+SUPPLY_FARADS = 100e-12
 EN_OHMS = 50
 WIRE_FARADS = 100e-15
 
 # supply sweep, up and back down
 # Near a threshold the comparator's output moves on tens of nA, so a sweep lags it by about the square root of
-# its slope: 15 mV at 2 ms a way, about 2 mV at 100 ms.
+# its slope. 100 ms a way leaves about 2 mV.
 RAMP = 100e-3
 HOLD = 1e-3
 POINTS = 4000
