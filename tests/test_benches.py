@@ -370,7 +370,7 @@ def test_power_up_figures_need_every_vector():
 
 
 def test_brown_out_dips_sit_either_side_of_the_falling_trip():
-    assert brownout.dips(2.2) == [("above", pytest.approx(2.25), 0), ("below", pytest.approx(2.15), 1), ("deep", 0.5, 1)]
+    assert brownout.dips(2.2) == [("above", pytest.approx(2.25)), ("below", pytest.approx(2.15)), ("deep", 0.5)]
     points = brownout.supply_points(3.0, 0.5, 100e-9)
     assert [time for time, _ in points] == pytest.approx([0, 20e-9, 40e-9, 140e-9, 160e-9])
     assert [volts for _, volts in points] == [3.0, 3.0, 0.5, 0.5, 3.0]
