@@ -64,7 +64,8 @@ def main():
     # A dip may restart the rails once, and one to 0.5 V must, because the latches and the detector's own nodes
     # lose their drive there. A dip just below the falling trip may be too short for the detector to see, and
     # the rails' rows hold whichever way it goes.
-    powerup.print_worst("brownout", found, measure.worst([figures["enable_rises"] for figures in found], "max"))
+    powerup.print_worst("brownout", found, *(measure.worst([figures[name] for figures in found], "max")
+                                             for name in ("enable_rises", "ready_rises")))
     print(f"deep_enable_rises = {measure.worst(deep, 'min'):g}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 

@@ -24,7 +24,8 @@ REACHED = 0.95
 WINDOW = 200e-9
 TAIL = 1e-9
 ENABLE = "v(xdut.enable)"
-VECTORS = [*wake.RAILS, "v(outp)", "v(outn)", "v(vdda)", "i(vdda)", ENABLE]
+READY = "v(ready)"
+VECTORS = [*wake.RAILS, "v(outp)", "v(outn)", "v(vdda)", "i(vdda)", ENABLE, READY]
 
 
 def record_figures(table, tuned, rail1, rail2, start):
@@ -43,6 +44,12 @@ def record_figures(table, tuned, rail1, rail2, start):
     # VDDA's current flows into its plus node, so the supply delivers -i(vdda)
     figures["supply_peak"] = measure.highest(time, -table["i(vdda)"], begin, end)
     figures["enable_rises"] = measure.rising_edges(time, table[ENABLE], table["v(vdda)"])
+    figures["ready_rises"] = measure.rising_edges(time, table[READY], table["v(vdda)"])
+    # ready's first rise at half the final supply, from the supply reaching 95 %, so it is negative on a slow ramp
+    try:
+        figures["ready"] = measure.crossing_time(time, table[READY], table["v(vdda)"][-1] / 2, begin, True) - start
+    except measure.MeasureError:
+        figures["ready"] = math.inf
     return figures
 
 
@@ -58,10 +65,12 @@ def print_record(bench_name, label, figures, cpu):
         print(f"{rail}_min_{label}_mv = {figures[f'{rail}_min'] * 1e3:.1f}")
     print(f"supply_peak_{label}_ma = {figures['supply_peak'] * 1e3:.1f}")
     print(f"enable_rises_{label} = {figures['enable_rises']}")
+    print(f"ready_rises_{label} = {figures['ready_rises']}")
+    print(f"ready_{label}_ns = {figures['ready'] * 1e9:.2f}")
     print(f"cpu_{label}_s = {cpu:.1f}")
 
 
-def print_worst(bench_name, found, rises):
+def print_worst(bench_name, found, rises, ready_rises):
     print(f"{bench_name}_ns = {measure.worst([figures['wake'] for figures in found], 'max') * 1e9:.2f}")
     peaks = [figures[f"{rail}_peak"] for figures in found for rail in ("vdd1", "vdd2")]
     lows = [figures[f"{rail}_min"] for figures in found for rail in ("vdd1", "vdd2")]
@@ -69,6 +78,7 @@ def print_worst(bench_name, found, rises):
     print(f"rail_min_mv = {measure.worst(lows, 'min') * 1e3:.1f}")
     print(f"supply_peak_ma = {measure.worst([figures['supply_peak'] for figures in found], 'max') * 1e3:.1f}")
     print(f"enable_rises = {rises:g}")
+    print(f"ready_rises = {ready_rises:g}")
 
 
 def main():
@@ -97,7 +107,8 @@ def main():
         figures = record_figures(table, tuned, rail1, rail2, start)
         print_record("powerup", label, figures, ngspice.cpu_seconds() - before)
         found.append(figures)
-    print_worst("powerup", found, measure.farthest([figures["enable_rises"] for figures in found], 1))
+    print_worst("powerup", found, *(measure.farthest([figures[name] for figures in found], 1)
+                                     for name in ("enable_rises", "ready_rises")))
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 

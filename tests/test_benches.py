@@ -324,7 +324,7 @@ def test_regulation_needs_gain_at_low_frequency_and_at_five_megahertz_on_both_ra
 
 def power_up_record():
     """A 20 ns supply ramp, vdd1 rising after it with a 40 mV bump, vdd2 dipping 15 mV below ground, the enable
-    rising at 12 ns, and a 60 mA current spike."""
+    rising at 12 ns, ready rising at 55 ns, and a 60 mA current spike."""
     time = np.linspace(0, 300e-9, 6001)
     supply = np.minimum(time / 20e-9, 1) * 3.3
     after = np.maximum(time - 20e-9, 0)
@@ -334,7 +334,8 @@ def power_up_record():
     return {"time": time, "v(xdut.vdd1)": vdd1, "v(xdut.vdd2)": vdd2,
             "v(outp)": np.full_like(time, Tuned.output_cm + Tuned.output_diff / 2),
             "v(outn)": np.full_like(time, Tuned.output_cm - Tuned.output_diff / 2),
-            "v(vdda)": supply, "i(vdda)": -current, "v(xdut.enable)": np.where(time > 12e-9, supply, 0.0)}
+            "v(vdda)": supply, "i(vdda)": -current, "v(xdut.enable)": np.where(time > 12e-9, supply, 0.0),
+            "v(ready)": supply / (1 + np.exp(-(time - 55e-9) / 1e-9))}
 
 
 def test_power_up_figures_take_the_whole_record():
@@ -345,6 +346,8 @@ def test_power_up_figures_take_the_whole_record():
     assert figures["vdd1_min"] == pytest.approx(0.0)
     assert figures["supply_peak"] == pytest.approx(0.065, abs=1e-4)
     assert figures["enable_rises"] == 1
+    assert figures["ready_rises"] == 1
+    assert figures["ready"] == pytest.approx(55e-9 - 19e-9, abs=0.1e-9)
     # the bump holds vdd1 outside its 6.67 mV band until it decays, about 137 ns after 95 % of the supply
     band = 0.02 * Tuned.edge / 450e6
     assert figures["wake"] == figures["edge"] == pytest.approx(150e-9 + 5e-9 * math.sqrt(math.log(0.04 / band)) - 19e-9, abs=0.5e-9)
@@ -360,6 +363,14 @@ def test_power_up_time_is_infinite_for_a_rail_that_does_not_settle():
     # the wake bench still fails on it
     with pytest.raises(MeasureError, match="still outside"):
         wake_figures(table, [("full", 19e-9, 300e-9)], Tuned, 450e6, -250e6)
+
+
+def test_ready_that_never_rises_takes_an_infinite_time_and_no_rise():
+    table = power_up_record()
+    table["v(ready)"] = np.zeros_like(table["time"])
+    figures = powerup.record_figures(table, Tuned, 450e6, -250e6, 19e-9)
+    assert figures["ready"] == math.inf
+    assert figures["ready_rises"] == 0
 
 
 def test_power_up_figures_need_every_vector():
