@@ -10,7 +10,8 @@ from pathlib import Path
 
 # shortest bench of each block, in the order of the record
 BENCHES = {
-    "startup": ("bias_gen", "Starts the reference from en and from the supply ramp."),
+    "supply_trip": ("supply_monitor", "Sweeps the supply slowly up and down and reads the detector's two thresholds."),
+    "startup": ("bias_gen", "Starts the reference from en and from the supply ramps."),
     "stability": ("rail_pair, rail_regulator, error_amp", "Breaks each regulator loop, with the filter tuned to 120 and 180 MHz as its load."),
     "gm_gain": ("gm_cell", "Reads the DC gain of eight cells at the filter's own trim for 120, 150 and 180 MHz."),
     "ripple": ("biquad_lq, biquad_hq, vcm_ref", "Tunes the filter once to 150 MHz, with vcm_ref setting the input common mode. "
