@@ -39,7 +39,7 @@ def test_project_crossings_reach_every_bench():
     found, specs = crossings.configuration(Path("crossings/probiq.toml"), ROOT)
     assert [corner["name"] for corner in found] == ["fast_hot_low", "slow_cold_bcs", "fast_cold_wcs"]
     assert all(crossings.bench_rows(specs, bench) for bench in crossings.BENCHES)
-    assert len(crossings.run_names(found)) == 3 * len(crossings.BENCHES)
+    assert len(crossings.run_names(found)) == 18
 
 
 def test_mismatch_rows_are_left_out():
