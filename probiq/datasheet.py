@@ -1,4 +1,5 @@
-"""Tables of the datasheet from one whole sign-off run: every row at every corner, the tuning, the wake and the model.
+"""Tables of the datasheet from one whole sign-off run: every row at every corner, the tuning, the wake, the
+power-up and the model.
 
     python -m probiq.datasheet RUN --commit C --date D [--output doc/datasheet.md]
 
@@ -104,13 +105,17 @@ def _number(value):
     return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
-def performance(values, config, limits):
-    """Every row: its limit, the figure at each corner, the worst mismatch sample, and where it comes from."""
+def performance(values, config, limits, specs=None):
+    """Every row: its limit, the figure at each corner, the worst mismatch sample, and where it comes from.
+
+    The rows are the locked ones, or specs, the project's own rows from the configuration.
+    """
     corners = [corner["name"] for corner in limits["corner"]]
-    origin = sources(config, limits)
+    specs = limits["spec"] if specs is None else specs
+    origin = sources(config, {"spec": specs})
     lines = [f"| row | limit | {' | '.join(corners)} | mismatch, worst | from |",
              "|---|---|" + "---|" * len(corners) + "---|---|"]
-    for spec in limits["spec"]:
+    for spec in specs:
         name = spec["name"]
         samples = sorted(((where, value) for (row, where), (value, _) in values.items()
                           if row == name and " sample " in where), key=lambda item: item[1])
@@ -177,6 +182,34 @@ def wake(run, corners):
     return "\n".join(lines)
 
 
+POWERUP_FIGURES = (("supply_trip", "trip_rise_v", "rising trip (V)", 3), ("supply_trip", "trip_fall_v", "falling trip (V)", 3),
+                   ("supply_trip", "monitor_ua", "detector current (uA)", 3),
+                   ("powerup", "powerup_ns", "slowest power-up (ns)", 1), ("powerup", "rail_peak_mv", "highest rail peak (mV)", 1),
+                   ("powerup", "rail_min_mv", "lowest rail (mV)", 1), ("powerup", "supply_peak_ma", "largest supply current (mA)", 1))
+BROWNOUT_FIGURES = (("brownout_ns", "slowest recovery (ns)", 1), ("rail_peak_mv", "highest rail peak (mV)", 1),
+                    ("rail_min_mv", "lowest rail (mV)", 1), ("supply_peak_ma", "largest supply current (mA)", 1),
+                    ("enable_rises", "most enable rises in a dip", 0), ("deep_enable_rises", "enable rises after 0.5 V", 0))
+
+
+def powerup(run, corners, brownout_corners):
+    """The detector's thresholds and each corner's power-up records, then the brown-out records where they run."""
+    lines = ["| corner | " + " | ".join(title for _, _, title, _ in POWERUP_FIGURES) + " | latest ready after 95 % (ns) |",
+             "|---|" + "---|" * (len(POWERUP_FIGURES) + 1)]
+    for corner in corners:
+        cells = [f"{figure(run, bench, corner, name):.{digits}f}" for bench, name, _, digits in POWERUP_FIGURES]
+        found = printed(Path(run) / "spec" / "powerup" / corner / "command.log")
+        ready = [value for name, value in found.items() if re.fullmatch(r"ready_\w+_ns", name)]
+        if not ready:
+            raise DatasheetError(f"powerup at {corner} printed no ready time")
+        lines.append(f"| {corner} | {' | '.join(cells)} | {max(ready):.1f} |")
+    lines += ["", "| corner | " + " | ".join(title for _, title, _ in BROWNOUT_FIGURES) + " |",
+              "|---|" + "---|" * len(BROWNOUT_FIGURES)]
+    for corner in brownout_corners:
+        cells = [f"{figure(run, 'brownout', corner, name):.{digits}f}" for name, _, digits in BROWNOUT_FIGURES]
+        lines.append(f"| {corner} | {' | '.join(cells)} |")
+    return "\n".join(lines)
+
+
 MODEL_FIGURES = (("edge_mhz", "transistors' edge (MHz)", 2), ("model_edge_mhz", "model's edge (MHz)", 2),
                  ("edge_error_signed_pct", "edge error (%)", 2), ("ripple_db", "transistors' ripple (dB)", 3),
                  ("model_ripple_db", "model's ripple (dB)", 3), ("noise_uvrms", "transistors' noise (uVrms)", 1),
@@ -219,8 +252,11 @@ def main(arguments=None):
              f"{options.commit} ({options.date}).")
     output = Path(options.output)
     text = output.read_text()
-    for name, body in (("performance", performance(values, config, limits)), ("tuning", tuning(options.run, corners)),
-                       ("wake", wake(options.run, corners)), ("model", model(options.run, corners))):
+    brownout_corners = next(spec.get("corners", corners) for spec in config["spec"] if spec["name"] == "brownout")
+    for name, body in (("performance", performance(values, config, limits)),
+                       ("project", performance(values, config, limits, config["spec"])),
+                       ("tuning", tuning(options.run, corners)), ("wake", wake(options.run, corners)),
+                       ("powerup", powerup(options.run, corners, brownout_corners)), ("model", model(options.run, corners))):
         text = replace_block(text, name, body, stamp)
     output.write_text(text)
 

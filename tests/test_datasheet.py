@@ -52,6 +52,18 @@ def write_run(folder, values=None):
             path = folder / "spec" / bench / corner / "command.log"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(f"trim vset1 1.9 V: vset2 1.86 V\n{text}cpu_s = 1.0\n")
+        for bench, text in (("supply_trip", f"trip_rise_v = {2.6 + number / 100}\ntrip_fall_v = {2.4 + number / 100}\n"
+                                            f"monitor_ua = 0.25\n"),
+                            ("powerup", f"powerup_ns = {100 + number}\nrail_peak_mv = 12.5\nrail_min_mv = -3\n"
+                                        f"supply_peak_ma = 70\nready_180_20ns_ns = 40\nready_180_5us_ns = {-900 - number}\n")):
+            path = folder / "spec" / bench / corner / "command.log"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(f"{text}cpu_s = 1.0\n")
+    for number, corner in enumerate(("typical", "slow_hot")):
+        path = folder / "spec" / "brownout" / corner / "command.log"
+        path.parent.mkdir(parents=True)
+        path.write_text(f"brownout_ns = {90 + number}\nrail_peak_mv = 20\nrail_min_mv = -2\nsupply_peak_ma = 80\n"
+                        "enable_rises = 1\ndeep_enable_rises = 1\ncpu_s = 1.0\n")
     disabled = folder / "spec" / "disabled" / "fast_hot" / "command.log"
     disabled.parent.mkdir(parents=True)
     disabled.write_text("turn_off_ns = 217.12\ndisabled_ua = 0.0454\ncpu_s = 7.9\n")
@@ -107,6 +119,33 @@ def test_tuning_wake_and_model_tables_read_each_corner(tmp_path):
     assert "falls to 0.0454 uA, 217 ns after en falls" in wake
     model = datasheet.model(run, CORNERS)
     assert "| slow_hot | 0.20 | 1.20 | 2.20 |" in model
+
+
+def test_power_up_table_reads_each_corner_and_the_brown_out_corners(tmp_path):
+    run = write_run(tmp_path / "run")
+    table = datasheet.powerup(run, CORNERS, ["typical", "slow_hot"])
+    assert "| slow_cold | 2.610 | 2.410 | 0.250 | 101.0 | 12.5 | -3.0 | 70.0 | 40.0 |" in table
+    assert "| slow_hot | 91.0 | 20.0 | -2.0 | 80.0 | 1 | 1 |" in table
+    assert "| fast_cold |" in table and table.count("| typical |") == 2
+    (run / "spec" / "brownout" / "slow_hot" / "command.log").write_text("brownout_ns = 90\n")
+    with pytest.raises(DatasheetError, match="rail_peak_mv"):
+        datasheet.powerup(run, CORNERS, ["typical", "slow_hot"])
+    fresh = write_run(tmp_path / "fresh")
+    log = fresh / "spec" / "powerup" / "fast_hot" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("ready_")) + "\n")
+    with pytest.raises(DatasheetError, match="ready"):
+        datasheet.powerup(fresh, CORNERS, ["typical"])
+
+
+def test_project_rows_come_from_the_configuration(tmp_path):
+    lines = [f"{spec['name']},{where},{number + 0.5},x,schematic" for number, spec in enumerate(CONFIG["spec"])
+             for where in ([f"typical sample {sample}" for sample in range(1, spec["samples"] + 1)] if spec.get("samples")
+                           else spec.get("corners", CORNERS))]
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    table = datasheet.performance(datasheet.read_values(tmp_path / "values.csv"), CONFIG, LIMITS, CONFIG["spec"])
+    for spec in CONFIG["spec"]:
+        assert f"| {spec['name']} |" in table
+    assert not any(f"| {spec['name']} |" in table for spec in LIMITS["spec"])
 
 
 def test_a_figure_that_a_bench_did_not_print_fails(tmp_path):

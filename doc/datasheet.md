@@ -9,11 +9,13 @@ to 3.6 V supply. When the lane is gated off it draws only leakage, and it filter
 
 ```
               vset1 ──┐                      vset2 ──┐
-   en ──► bias_gen ──►├─ rail_regulator ─ vdd1       ├─ rail_regulator ─ vdd2
-          (start-up,  │   (error_amp +    │          │   (error_amp +    │
-           fast start)│    PMOS pass)     │          │    PMOS pass)     │
-                      └───────────────────┼──────────┴───────────────────┤
-                                          ▼ vdd1                         ▼ vdd2
+   en ──► supply_monitor ──► enable ──► bias_gen ──►├─ rail_regulator ─ vdd1  ├─ rail_regulator ─ vdd2
+          (static supply     (en and    (reference, │   (error_amp +    │      │   (error_amp +    │
+           detector with      supply    one-shot)   │    PMOS pass,     │      │    PMOS pass,     │
+           hysteresis)        good)                 │    start, floor)  │      │    start, floor)  │
+                                                    └───────────────────┼──────┴───────────────────┤
+                                                     ready ◄── both starts done or timed out       │
+                                                                        ▼ vdd1                     ▼ vdd2
   inp/inn ──► biquad_lq (Q 0.62) ──► biquad_hq (Q 2.18) ──► outp/outn ──► 200 fF sampler
               4 x gm_cell + MIM           4 x gm_cell + MIM
   vcm ◄── vcm_ref (replica inverter on vdd1)
@@ -48,6 +50,7 @@ vdd1 whose output is the cells' trip point, and the stage in front of PROBIQ cen
 | inp, inn | input | common mode at vcm ±100 mV | 200 mVpp differential nominal, DC coupled |
 | outp, outn | output | common mode near vdd1 / 2 | drive the 200 fF sampler directly, with no buffer |
 | vcm | output | about vdd1 / 2 | input common-mode reference for the stage in front, high impedance |
+| ready | output | 3.3 V CMOS | high once the supply is good, en is high and both rails' start has finished |
 
 ## Operating conditions
 
