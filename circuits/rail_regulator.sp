@@ -2,6 +2,7 @@
 .subckt rail_regulator vdda vssa en start vset out sense nbias done
 + wpass=1000u fingers=100 ccomp=3p cdecouple=70p wstart=0.5u slices=1 wskew=4.6u cmiller=20p wswitch=40u wreplica=4u
 + wpreslew=2u wpath=20u wclamp=16u wpark=2u wgoff=10u wpair=10u wpairout=10u
++ wfloor=10u wfref=8u wfsense=1u wfgain=8u wfdiode=2u wfpull=8u
 
 * enable inverter
 XMEI enb en vdda vdda sg13_hv_pmos w=1u l=0.45u ; logic only
@@ -108,6 +109,20 @@ XMQ5 qp enb vdda vdda sg13_hv_pmos w=4u l=0.4u ; twice XMQ4, as it is in series
 XMQ6 clamp_b start qp vdda sg13_hv_pmos w=4u l=0.4u ; as XMQ5
 XMQ7 clamp clamp_b vdda vdda sg13_hv_pmos w=16u l=0.4u ng=2 ; drives the clamp's few pF of gate within a nanosecond
 XMQ8 clamp clamp_b vssa vssa sg13_hv_nmos w=8u l=0.45u ; as XMQ7
+
+* floor on the pass gate in dropout, after the start
+* With the supply too low to carry vset, the error amplifier would drive the gate to vssa, and the rail would
+* then follow a rising supply until the amplifier lifted the gate again at about 11 mV/ns. XMFR copies the pass
+* device and XMFRF sinks a current from nbias, so the pass device can't be driven past a fixed multiple of the
+* heaviest load at the top of the range. The excess of the copy over the reference is mirrored onto the gate.
+* Only the gate is a high-impedance node of this loop.
+XMFR fsum gate vdda vdda sg13_hv_pmos w={wfloor} l=0.4u ng={wfloor*fingers/wpass} ; copy of the pass device, same finger width
+XMFRF fsum nbias vssa vssa sg13_hv_nmos w={wfref} l=2u ng={wfref/4u} ; 20 uA a finger from nbias, width from rail_pair
+XMFD fsum fsum vssa vssa sg13_hv_nmos w={wfsense} l=0.8u ; takes the excess of the copy over the reference
+XMFN fpull fsum vssa vssa sg13_hv_nmos w={wfgain} l=0.8u ng={wfgain/wfsense} ; eight times XMFD
+XMFPD fpull fpull vdda vdda sg13_hv_pmos w={wfdiode} l=0.4u ; diode, keeps the second node low impedance
+XMFPU gate fpull vdda vdda sg13_hv_pmos w={wfpull} l=0.4u ng={wfpull/wfdiode} ; outruns the error amplifier's full sink current with a few uA of excess
+XMFS fsum hold vssa vssa sg13_hv_nmos w=2u l=0.45u ; floor off while the start amplifier runs, because the start carries the decoupling charge on top of the load
 
 * wire loads
 XW1 gate vssa cparasitic c=50f
