@@ -16,9 +16,9 @@
 * 1.35 and 1.4 times the loads at the top of the range, where the pass devices sit near triode and the copy
 * in saturation reads high.
 XREG1 vdda vssa en start vset1 vdd1 sense1 nbias done1 rail_regulator wpass=2500u fingers=250 ccomp=22p cdecouple=70p wstart=5.5u slices=4 cmiller=20p wswitch=160u wreplica=12u wpreslew=20u wpath=60u wclamp=480u wpark=40u wgoff=60u wpair=20u wpairout=23u
-+ wfloor=20u wfref=64u wfsense=2u wfgain=16u wfdiode=4u wfpull=20u
++ wfloor=20u wfref=16u wfsense=2u wfgain=16u wfdiode=4u wfpull=20u
 XREG2 vdda vssa en start vset2 vdd2 sense2 nbias done2 rail_regulator wpass=1000u fingers=100 ccomp=4p cdecouple=45p wstart=5u cmiller=12p wswitch=40u wreplica=10u wpreslew=8u wpath=20u wclamp=240u wpark=20u wgoff=20u wpairout=11.5u
-+ wfloor=10u wfref=24u wfsense=1u wfgain=8u wfdiode=2u wfpull=8u
++ wfloor=10u wfref=6u wfsense=1u wfgain=8u wfdiode=2u wfpull=8u
 
 * ready = en and (both starts done, or the one-shot timed out)
 * The time-out counts as a finished start because a rail whose comparator never trips still comes up on its
