@@ -12,9 +12,9 @@
 * never fall far behind vdd1, because the cells' cross-coupled inverters on vdd1 then win over the
 * self-connected ones on vdd2 and the filter rings or latches with no input.
 * vdd1's wider start pair shortens the approach to vset at slow_hot, where its ramp is slowest.
-* The pass gate floors (wfref) limit the pass devices to about 37 mA on vdd1 and 11 mA on vdd2 at slow_hot,
-* 1.35 and 1.4 times the loads at the top of the range, where the pass devices sit near triode and the copy
-* in saturation reads high.
+* The pass gate floors (wfref) limit the pass devices to about 1.5 times their loads at the top of the range at
+* slow_hot, where the pass devices sit near triode and the copy in saturation reads high. At the other corners
+* the same floor is two to five times the load.
 XREG1 vdda vssa en start vset1 vdd1 sense1 nbias done1 rail_regulator wpass=2500u fingers=250 ccomp=22p cdecouple=70p wstart=5.5u slices=4 cmiller=20p wswitch=160u wreplica=12u wpreslew=20u wpath=60u wclamp=480u wpark=40u wgoff=60u wpair=20u wpairout=23u
 + wfloor=20u wfref=16u wfsense=2u wfgain=16u wfdiode=4u wfpull=20u
 XREG2 vdda vssa en start vset2 vdd2 sense2 nbias done2 rail_regulator wpass=1000u fingers=100 ccomp=4p cdecouple=45p wstart=5u cmiller=12p wswitch=40u wreplica=10u wpreslew=8u wpath=20u wclamp=240u wpark=20u wgoff=20u wpairout=11.5u

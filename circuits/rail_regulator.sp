@@ -119,6 +119,7 @@ XMQ8 clamp clamp_b vssa vssa sg13_hv_nmos w=8u l=0.45u ; as XMQ7
 XMFR fsum gate vdda vdda sg13_hv_pmos w={wfloor} l=0.4u ng={wfloor*fingers/wpass} ; copy of the pass device, same finger width
 XMFRF fsum nbias vssa vssa sg13_hv_nmos w={wfref} l=0.5u ng={wfref/1u} ; short, because 0.5 pF of gate on nbias slowed the bias start and with it every wake; width from rail_pair
 XMFD fsum fsum vssa vssa sg13_hv_nmos w={wfsense} l=0.8u ; takes the excess of the copy over the reference
+XRFS fsum vssa vssa rppd w=1u l=385u ; 100 kohm, a DC path for fsum, without which the whole filter's operating point failed at fast_cold
 XMFN fpull fsum vssa vssa sg13_hv_nmos w={wfgain} l=0.8u ng={wfgain/wfsense} ; eight times XMFD
 XMFPD fpull fpull vdda vdda sg13_hv_pmos w={wfdiode} l=0.4u ; diode, keeps the second node low impedance
 XMFPU gate fpull vdda vdda sg13_hv_pmos w={wfpull} l=0.4u ng={wfpull/wfdiode} ; outruns the error amplifier's full sink current with a few uA of excess
