@@ -164,10 +164,24 @@ class Filter:
         self.trimmed = {}
 
     def start(self, vset1, vset2):
-        """.nodeset lines from the saved operating point nearest vset1, made first if none is near."""
-        if not self.starts or min(abs(saved - vset1) for saved in self.starts) > START_SPAN:
-            self.starts[vset1] = seeded(self.session, f"start{len(self.starts) + 1}", vset1, vset2, self.cell)
-        return self.starts[min(self.starts, key=lambda saved: abs(saved - vset1))]
+        """.nodeset lines from the saved operating point nearest vset1, made first if none is near.
+
+        A new one is solved from the nearest saved one, which spares the cold op of probiq_seed, and from
+        probiq_seed where there is none or that op fails.
+        """
+        nearest = min(self.starts, key=lambda saved: abs(saved - vset1), default=None)
+        if nearest is None or abs(nearest - vset1) > START_SPAN:
+            name = f"start{len(self.starts) + 1}"
+            try:
+                if nearest is None:
+                    raise ngspice.SimulationError("no saved operating point yet")
+                circuit = "\n".join([testbench.netlist(vset1, vset2, cell=self.cell), self.starts[nearest]])
+                self.session.run(name, circuit, f"op\nprint all > {name}_op.txt")
+                self.starts[vset1] = ngspice.nodesets(self.session.path(f"{name}_op.txt"))
+            except ngspice.SimulationError:
+                self.starts[vset1] = seeded(self.session, name, vset1, vset2, self.cell)
+            nearest = vset1
+        return self.starts[nearest]
 
     def netlist(self, vset1, vset2, **options):
         """The testbench, starting from a saved operating point."""
