@@ -459,12 +459,87 @@ prints trim_at_bound, which the project's row model_trim_bound holds at 0. The f
 trim_at_bound 1 and model_edge 13.74 % (a patched copy of biquad_lq through `signoff sim`), and the fault is
 judged on model_edge alone.
 
-## Power-on reset
+## Power-up with en tied high
 
-**A supply ramp with en tied high gives no start pulse (open).** A reset was built that holds an internal enable
-low until vdda passes a divider trip of 2.35 to 2.58 V and the reference runs, and that drives the one-shot and
-both regulators. Its start-up decks met bias_startup from 20 ns, 1 us and 1 ms ramps at all five corners, but a
-whole run of it (`.ci/run` on a fresh clone, not landed) could not solve the whole filter's enabled operating point
-in the edge, stability, ripple and gain decks at typical, because the detector's hysteresis and the reference's
-start kick leave the operating point with more than one solution. It also delayed each wake from en by 8 to
-21 ns, to 104.4 ns at slow_hot. The reset is not in the product and stays on the pending list.
+Figures here are schematic with biquad_hq extracted unless a line says otherwise. The detector-alone decks hold
+supply_monitor with the gate load that its enable drives in probiq, the supply behind 1 ohm and en tied to it
+through 50 ohm.
+
+**A first power-on reset waited for the reference that it enabled (closed).** It held an internal enable low
+until vdda passed a divider trip of 2.35 to 2.58 V and the reference ran, and drove the one-shot and both
+regulators. A whole run of it (`.ci/run` on a fresh clone, not landed) could not solve the whole filter's enabled
+operating point in the edge, stability, ripple and gain decks at typical, because the detector's hysteresis and
+the reference's start kick made a loop with two stable states. The detector now reads the supply alone and takes
+nothing from bias_gen.
+
+**The enabled filter's cold op does not converge with a detector in front of it.** Gmin and source stepping both
+failed at typical, 3.0 and 3.3 V, even with the detector's hysteresis removed, while the same netlist with en wired
+straight to the internal enable converged. Source stepping scales every supply together, so the detector switches
+the bias and both rails on in one step and Newton loses the filter there. Every bench now solves its first op on
+probiq_seed, the same netlist with a buffer of en in the detector's place, and starts the real op from it. From
+3.0 to 3.6 V the detector has one state, supply good, so both have the same operating point. The operating bench
+shows it (rails within 1 mV and the reference within 1 % from the reference's zero-current state, the detector
+released alone from its low-supply state). Seeding the first op from the end of a 250 ns wake worked too, at about
+25 CPU s a bench, and was dropped for the seed.
+
+**An op solved from a wrong state did not converge either.** The operating bench first solved ops with .nodeset
+lines that put the detector low or the reference at zero current, and ngspice failed on them at typical. Each state
+is now held by .ic at the start of a transient record and released, and the record's end is compared.
+
+**Hysteresis by shorting part of the divider oscillated.** When the switch closed, the detector's diode node (about
+0.2 pF, fed by about 150 nA) shared its charge with the tap (about 0.7 pF), which raised the mirrored current, so
+good fell again, with 15 to 17 crossings at each trip over several us. The hysteresis is now an extra leg of the
+comparator's load, switched off by good on its source side.
+
+**A sweep of 2 ms a way read the thresholds 15 to 20 mV off.** Near a trip the comparator's output moves on tens of
+nA, so the lag grows as the square root of the sweep rate. The threshold bench sweeps 100 ms a way, about 2 mV.
+
+**The threshold bench stopped on a too-small timestep at the enable's edge** with nothing on its 1 ohm supply node,
+and once with 10 pF, in one mismatch sample. It puts 100 pF there, far less than the pass devices' own n-wells.
+
+**A 0.3 pF capacitor from vdda to the tap, to speed up a fast ramp, made enable rise at 1.12 V** and twice on a
+10 us ramp at slow_cold. It was removed.
+
+**The detector is not right while the supply moves (open).** Statically it meets every row: 2.555 to 2.744 V rising
+and 2.321 to 2.566 V falling over the five corners, 2.727 to 2.756 V rising over ten samples at slow_cold, 0.19 to
+0.33 uA (supply_trip bench). On a ramp from 0 V, though, its comparator's output node starts at vssa while the
+mirror's gate follows vdda through the large gates of the long mirror devices, so good rises early: at 2.15, 1.85,
+1.29 and 1.03 V on 20 ns, 100 ns, 1 us and 5 us ramps at slow_cold (the detector-alone decks). On the slow ramps it
+then falls again as the mirror wakes, and its divider (about 10 Mohm of rppd, with about 95 aF/um of its own
+capacitance, nearly 2 pF) takes microseconds to rise again. Three further attempts did not close it:
+- coupling capacitors that start the comparator in its low-supply state (600 fF on the mirror's gate, capacitors
+  from the output node to vdda and from good to vssa) still gave enable at 2.25 V on a 20 ns ramp and 1.65 V on a
+  100 ns ramp at slow_cold;
+- a second copy of the comparator at twenty times the current, run only while good is low and for about 15 us after,
+  was fast on 20 and 100 ns ramps (high 45 to 68 ns after the supply reached 95 % at the slow corners) but rose
+  late or twice on 1 and 5 us ramps, and ngspice stopped on a too-small timestep at its hand-over in the threshold
+  sweep;
+- a comparator in moderate inversion with smaller devices was fast but spread its rising threshold from 2.413 to
+  2.892 V over the corners.
+The sizing that holds the thresholds (sub-microampere currents, zero-temperature-coefficient densities) and the
+speed that a 20 ns ramp needs within the locked start-up row pull against each other in one comparator. The
+power-up rows that depend on it are pending with their figures.
+
+**The regulators wound up in dropout.** With the set points held and the start running while the supply could not
+carry vset1, the error amplifier drove each pass gate to its floor and the rail then followed the rising supply.
+A floor on each pass gate after the start (a 1/125 copy of vdd1's pass device, 1/100 of vdd2's, against a
+reference from nbias, its excess mirrored onto the gate) took the 5 us ramp at slow_hot from about +100 to +12 mV
+and the 1 us ramp to +41 and +43 mV (exploration decks with a behavioural detector that trips at 2.3 V).
+- Its first reference mirrors were 64u/2u and 24u/2u, and their 0.5 pF of gate on nbias slowed the bias start: the
+  typical 100 ns power-up rose from +72 to +91 mV. They are 0.5 um long now.
+- With the floor off in regulation its summing node had no DC path, and the whole filter's op failed at fast_cold
+  (vset1 1.757 V). 100 kohm of rppd to vssa gives it one.
+- A floor referenced to a replica inverter on the rail followed the load within 4 % over the corners, but gave a
+  second operating point (vdd1 at 1.753 V, the floor holding the pass device against the fully sinking amplifier at
+  typical) and was dropped.
+- A fixed floor does not help a dip that stays above the detector's falling trip: the load at 180 MHz runs from
+  9.5 mA (fast_cold) to 27.4 mA (slow_hot, top of the range), and the floor would have to sit within 1.05 to 1.2
+  times the load actually carried to keep the return of a 20 ns edge under 50 mV (k 1.10 gave +20 and +17 mV, k 1.28
+  gave +49 and +51 mV at typical).
+
+**Bench lessons.**
+- The tracking set points first followed vdda behind the 1 ohm source, where the start's 20 mA moved them by 0.6 %,
+  about 4 % of edge, so the record could never settle. They follow the source node now.
+- The brown-out records at a 1 ns maximum step gave vdd2 +644 mV on the return from 0.5 V after 1 us, against +1.9 mV
+  at 0.2 ns, so every brown-out record keeps the 0.2 ns step. The 1 and 5 us power-up ramps at 1 and 2 ns gave the
+  same peaks as at 0.2 ns to 0.2 mV and 0.1 mA.
