@@ -251,11 +251,14 @@ fix column name their runs, and are from the transistors with biquad_hq extracte
        worst wake is now 91.5 ns (slow_hot, 180 MHz), 49.8 to 91.5 ns over the five corners (same runs as W1), and wake_stretch is met.
      - wake and wake_stretch at every corner.
    * - W5
-     - With en tied high, a supply ramp over 10 us gave no start pulse, and the start latches powered up in
-       either state.
+     - A supply that comes up, or dips, with en already high starts the rails from whatever state the ramp left
+       the start circuits in, because every start circuit was cleared only while en was low. A slow ramp as such
+       is harmless, since the error amplifiers track it. The hazard is a start that runs into a supply that is not
+       yet good or is dropping (P1, P2, PR2 to PR4 below).
      - start-up from a real supply
-     - Not repaired yet. A power-on reset in bias_gen, en gated by a supply detector that drives the one-shot and both regulators, was built and met the start-up row from the three ramps at slow_cold and fast_cold, but it left the whole filter's enabled operating point unsolvable at fast_cold and slow_hot, so the wake bench could not run. It is listed as pending.
-     - signoff/pending (power_on_reset). The start-up bench still ramps the supply over 20 ns only.
+     - An internal enable, en and supply-good, clears every start circuit, the error amplifiers and bias_gen
+       until a static supply detector with hysteresis reads a good supply (below).
+     - the startup bench with 20 ns, 100 ns and 1 us supply ramps, and the power-up bench.
    * - W6
      - dc_gain_mismatch is missed in one sample, because the passband trim places the cells' mean conductance.
      - the one binding row missed
@@ -291,3 +294,84 @@ fix column name their runs, and are from the transistors with biquad_hq extracte
      - structure
      - The long records moved to model/records.py.
      - a unit test that fails if a module of probiq/ imports model/ or benches/.
+
+Review of the repaired rails
+----------------------------
+
+The landing with the rails repaired was reviewed on a fresh clone of its CI run (commit 8e46b1a) by reading the
+start circuits and running whole-filter transients with the supply, en and the set points ramping. Cases P1 and
+P2 came from those runs, PR1 to PR5 from a reading of the power-up plan. The power-up and brown-out benches
+(schematic with biquad_hq extracted, supply behind 1 ohm, en tied to it through 50 ohm, set points held at the
+180 MHz tuning unless a line says otherwise) were first run on the circuits of commit 8e46b1a, with en read as the
+internal enable, to see each case fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A 20 ns supply ramp with en tied to it: with no en-low phase the Miller plates stay near 0 V, and vdd2 peaked
+       0.67 V over its final value at typical and 150 MHz. The power-up bench on the circuits of 8e46b1a gave vdd2
+       +487 mV at typical and +101 mV at fast_cold on the 20 ns ramp, and +900 and +1034 mV with the set points
+       ramping with the supply at 150 MHz.
+     - the regulation sequence is skipped on a plain power-up
+     - An internal enable, en and supply-good, where en acted before: the one-shot, the latch clears, the Miller
+       park, the gate return, the clamp logic, the error amplifiers and bias_gen. Supply-good comes from
+       supply_monitor, a detector that reads the supply alone. It is open while the supply moves: on ramps from
+       0 V the detector's comparator starts in its good state and enable rises at 1.0 to 2.2 V (design failure
+       notes, Power-up with en tied high).
+     - powerup_rail_peak and powerup_enable_rises at every corner (pending while open).
+   * - P2
+     - The start latches, cleared only by en low, fall into "done" during a 20 or 100 ns ramp, and the rails come
+       up on the error amplifiers alone: vdd1 +50 to +55 mV at fast_cold (20 ns) and typical (100 ns). The bench on
+       the circuits of 8e46b1a gave vdd1 +73 mV at fast_cold (20 ns) and vdd2 +107 mV at typical (100 ns).
+     - two start-ups of the same part
+     - The same internal enable holds every latch clear until the supply is good.
+     - powerup_rail_peak, and powerup_mismatch_rail_peak in 5 samples of the 100 ns ramp.
+   * - PR1
+     - A power-up row that times settling alone passes P1 and P2, which settle within 110 ns of the supply
+       reaching 95 % while the rails peak up to +1.07 V.
+     - the row could not see its fault
+     - Every power-up, brown-out and wake record holds each rail's peak over its final value (at most 50 mV) and
+       its lowest value (at least -20 mV) beside the settling time. On the circuits of 8e46b1a the peak row failed
+       where P1 and P2 were found, while its settling row passed (94.5 ns at typical, 101.0 ns at fast_cold).
+     - powerup_rail_peak, brownout_rail_peak, wake_rail_peak and the rail_dip rows.
+   * - PR2
+     - With the set points held, a start while the supply can't yet carry vset1 leaves the regulator in dropout with
+       its gate at the floor, and the rail follows the supply as it rises further: +257 and +265 mV at slow_hot with
+       a 1 us ramp.
+     - overshoot on every slow power-up at the top of the range
+     - A floor on each pass gate after the start, from a copy of the pass device against a reference from nbias,
+       so the gate can't be driven far past the load. A supply-good that also waits for vset1 plus the dropout would
+       need about 50 mV of accuracy at slow_hot's top of the range, so it was not taken. The floor took the 5 us ramp
+       at slow_hot from +100 to +12 mV (exploration decks with a detector stand-in).
+     - powerup_rail_peak with the 1 us and 5 us ramps at every corner.
+   * - PR3
+     - A detector with no hysteresis drops the enable as the start's current droops the supply through its source
+       resistance, and the start repeats.
+     - repeated starts
+     - DC hysteresis of 179 to 243 mV, both thresholds below 3.0 V at every corner and sample (supply_trip). The
+       detector has one state from 3.0 to 3.6 V, and the operating point is shown unique block by block.
+     - supply_trip_rise, supply_trip_rise_mismatch, supply_hysteresis, supply_trip_fall, the op_unique rows, and
+       powerup_enable_rises (exactly one rise per power-up).
+   * - PR4
+     - Brown-out: a dip just above the trip leaves the regulators in dropout, one below it clamps a rail whose pass
+       device is on, and a deep short dip leaves the latches with no drive.
+     - restarts in an unknown state
+     - The floor and the detector above. A dip that stays above the falling trip still overshoots on its return at
+       the slow corners, because a fixed floor sits too far from the load actually carried (design failure notes).
+       The clamp's crowbar on a dip below the trip is 5.5 to 9.9 mA, so the clamp was left as it is.
+     - the brownout bench at typical and slow_hot: brownout, brownout_rail_peak, brownout_rail_dip,
+       brownout_enable_rises (at most one restart a dip) and brownout_deep_reset (a dip to 0.5 V restarts once).
+   * - PR5
+     - A dip during a calibration step collapses the rails under the master with cal unchanged.
+     - wrong trim after a dip
+     - probiq has a ready output, the internal enable with both rails' start finished (each start latch set, or
+       the one-shot timed out). The master that comes next holds its short while ready is low.
+     - powerup_ready_rises (exactly one rise of ready per power-up), and the master bench once it lands.
+

@@ -537,6 +537,20 @@ and the 1 us ramp to +41 and +43 mV (exploration decks with a behavioural detect
   times the load actually carried to keep the return of a 20 ns edge under 50 mV (k 1.10 gave +20 and +17 mV, k 1.28
   gave +49 and +51 mV at typical).
 
+**A switched catch of the overshoot on a dip's return made it worse.** A small comparator that, after the start,
+pulled each pass gate up hard once its rail passed vset by 16 to 23 mV cut the peaks of the dips above the falling
+trip at slow_hot from +112 and +137 mV to +35 and +49 mV, but the rails then fell 190 mV to 1.1 V below their final
+values and some never settled (brownout bench at slow_hot and typical, on patched copies). Once the pass device is
+cut the rail falls at 35 to 55 mV/ns while the error amplifier returns the 29 pF gate at about 11 mV/ns, so any
+lift past the operating point becomes a deep undershoot. The comparator itself, on tens of uA, fired about 3 ns
+late on a rail rising at 25 mV/ns, and a capacitor on its tail held it tripped for tens of ns. It was not kept.
+With the fixed floor, the dips above the falling trip, the dips just below it (which the detector does not see)
+and the return from 0.5 V (which it does not see either, so the rails follow the supply down and back) overshoot
+by up to +64.5 mV at typical and +144.9 mV at slow_hot (brownout bench, schematic with biquad_hq extracted). These
+are the three recorded attempts on the brown-out peak: a fixed floor, a floor near the load (k 1.10, which holds
+the rails 15 mV low in regulation and can't follow the load over the corners) and the switched catch. A floor
+that follows the load carried before the dip, frozen while the rail is out of regulation, is the next step.
+
 **Bench lessons.**
 - The tracking set points first followed vdda behind the 1 ohm source, where the start's 20 mA moved them by 0.6 %,
   about 4 % of edge, so the record could never settle. They follow the source node now.
