@@ -101,25 +101,30 @@ XN2 enable en_b vssa vssa sg13_hv_nmos w=20u l=0.45u
 .ends supply_monitor_seed"""
 
 
-def seed_circuit(text):
-    """probiq_seed: probiq with its supply detector replaced by a buffer of en, and that buffer.
+def seed_circuit(text, top="probiq", name="probiq_seed"):
+    """name: top (probiq) with its supply detector replaced by a buffer of en, and that buffer.
 
     From 3.0 to 3.6 V the detector has one state, supply good, so there enable equals en and the operating point
     of probiq_seed is that of probiq. The detector's hysteresis is a fold that neither gmin nor source stepping
     can cross while the bias and both rails turn on behind it, so a cold op of probiq fails and starts from this
     one instead.
     """
-    found = re.search(r"(?ims)^\.subckt\s+probiq\s.*?^\.ends\b[^\n]*", text)
+    found = re.search(rf"(?ims)^\.subckt\s+{top}\s.*?^\.ends\b[^\n]*", text)
     if not found:
-        raise ngspice.SimulationError("the netlist holds no .subckt probiq")
+        raise ngspice.SimulationError(f"the netlist holds no .subckt {top}")
     lines = found[0].split("\n")
     detectors = [number for number, line in enumerate(lines) if re.match(r"(?i)x\S*\s.*\ssupply_monitor\s*(;.*)?$", line)]
     if len(detectors) != 1:
-        raise ngspice.SimulationError(f"probiq holds {len(detectors)} supply_monitor instances, not one")
+        raise ngspice.SimulationError(f"{top} holds {len(detectors)} supply_monitor instances, not one")
     lines[detectors[0]] = re.sub(r"(?i)\ssupply_monitor\b", " supply_monitor_seed", lines[detectors[0]].split(";")[0].rstrip())
-    lines[0] = re.sub(r"(?i)^\.subckt\s+probiq\b", ".subckt probiq_seed", lines[0])
-    lines[-1] = ".ends probiq_seed"
+    lines[0] = re.sub(rf"(?i)^\.subckt\s+{top}\b", f".subckt {name}", lines[0])
+    lines[-1] = f".ends {name}"
     return "\n".join([DETECTOR_STAND_IN, *lines])
+
+
+def detector_free(nodesets):
+    """.nodeset lines without the detector's own nodes, which differ between the detector and its stand-in."""
+    return "\n".join(line for line in nodesets.split("\n") if not line.lower().startswith(".nodeset v(xdut.xmon."))
 
 
 def seeded(session, name, vset1, vset2, cell="probiq", supply=None):
@@ -133,9 +138,7 @@ def seeded(session, name, vset1, vset2, cell="probiq", supply=None):
 
     seed = f"{name}_seed"
     session.run(seed, "\n".join([seed_circuit(session.circuits()), circuit("probiq_seed")]), f"op\nprint all > {seed}_op.txt")
-    # the stand-in's own nodes have no place in probiq
-    lines = "\n".join(line for line in ngspice.nodesets(session.path(f"{seed}_op.txt")).split("\n")
-                      if not line.lower().startswith(".nodeset v(xdut.xmon."))
+    lines = detector_free(ngspice.nodesets(session.path(f"{seed}_op.txt")))
     session.run(name, "\n".join([circuit(cell), lines]), f"op\nprint all > {name}_op.txt")
     return ngspice.nodesets(session.path(f"{name}_op.txt"))
 
@@ -187,6 +190,18 @@ class Filter:
         """The testbench, starting from a saved operating point."""
         return "\n".join([testbench.netlist(vset1, vset2, cell=self.cell, **options), self.start(vset1, vset2)])
 
+    def small_signal_netlist(self, vset1, vset2):
+        """The testbench for the AC runs of a trim, with probiq's detector as the seed's buffer of en.
+
+        From 3.0 to 3.6 V the detector's enable is a static high, so the response is the same. With the detector in
+        place the ops of a trim grid far from the saved operating point failed in source stepping (edge and
+        stability benches, typical).
+        """
+        if self.cell != "probiq":
+            return self.netlist(vset1, vset2)
+        return "\n".join([seed_circuit(self.session.circuits()), testbench.netlist(vset1, vset2, cell="probiq_seed"),
+                          detector_free(self.start(vset1, vset2))])
+
     def responses(self, vset1, vset2_values, operating=False):
         """AC responses at one vset1 and several vset2, from one ngspice run.
 
@@ -204,7 +219,7 @@ class Filter:
                             f"print rail1_{number} rail2_{number} outcm_{number} outdiff_{number}"]
             control += ["ac dec 100 1meg 1g", "let transfer = (v(outp) - v(outn)) / (v(sp) - v(sn))",
                         f"wrdata {name}_{number}.txt real(transfer) imag(transfer)", "destroy all"]
-        text = self.session.run(name, self.netlist(vset1, vset2_values[0]), "\n".join(control))
+        text = self.session.run(name, self.small_signal_netlist(vset1, vset2_values[0]), "\n".join(control))
         found = []
         for number, vset2 in enumerate(vset2_values):
             table = measure.read_table(self.session.path(f"{name}_{number}.txt"), ["frequency", "real(transfer)", "imag(transfer)"])
@@ -293,9 +308,16 @@ class Filter:
         return response
 
     def loop_netlist(self, vset1, vset2, rail):
-        """The testbench with both regulator loops broken and the injection on this rail's loop."""
-        return "\n".join([broken_loops(self.session.circuits()), f".param loop1={int(rail == 1)} loop2={int(rail == 2)}",
-                          testbench.netlist(vset1, vset2, cell="probiq_loop"), self.start(vset1, vset2)])
+        """The testbench with both regulator loops broken and the injection on this rail's loop.
+
+        The detector is the seed's buffer of en here. Its enable is high from 3.0 to 3.6 V and takes no part in the
+        loops, and with the detector in place the ops of the top-of-range scan, which alter vset1 down from 2.9 V,
+        failed in source stepping (edge and stability benches, typical).
+        """
+        loops = seed_circuit(broken_loops(self.session.circuits()), "probiq_loop", "probiq_loop")
+        seeds = detector_free(self.start(vset1, vset2))
+        return "\n".join([loops, f".param loop1={int(rail == 1)} loop2={int(rail == 2)}",
+                          testbench.netlist(vset1, vset2, cell="probiq_loop"), seeds])
 
     def loop_gains(self, points):
         """Loop gain in dB of both regulators at low frequency and at REGULATION_UNITY, at each (vset1, vset2).

@@ -6,15 +6,20 @@ and runs from one 3.3 V supply. Every transconductor is a Nauta six-inverter cel
 Programmable BiCMOS Transconductance-Capacitor Filter for High Frequencies" (Chapter 2.3.2 for the biquad, Chapter
 3.1.2 for the feedthrough capacitors). Two on-chip regulators make the inverter rails: vdd1 sets the
 transconductance and so the edge, and vdd2 trims the cells' DC gain. With `en` low the lane draws only leakage,
-and it filters again within the wake time after `en` rises.
+and it filters again within the wake time after `en` rises. A supply detector is meant to hold the bias and both
+rails off until the supply is good, so that a lane powered up with `en` tied high starts as a wake does. It meets
+its thresholds on a slowly moving supply, but on supply ramps and dips it does not yet (the power-up rows in
+`signoff/pending`). `ready` tells the lane when the rails' start has finished.
 
 ```
               vset1 ──┐                      vset2 ──┐
-   en ──► bias_gen ──►├─ rail_regulator ─ vdd1       ├─ rail_regulator ─ vdd2
-          (start-up,  │   (error_amp +    │          │   (error_amp +    │
-           fast start)│    PMOS pass)     │          │    PMOS pass)     │
-                      └───────────────────┼──────────┴───────────────────┤
-                                          ▼ vdd1                         ▼ vdd2
+   en ──► supply_monitor ──► enable ──► bias_gen ──►├─ rail_regulator ─ vdd1  ├─ rail_regulator ─ vdd2
+          (static supply     (en and    (reference, │   (error_amp +    │      │   (error_amp +    │
+           detector with      supply    one-shot)   │    PMOS pass,     │      │    PMOS pass,     │
+           hysteresis)        good)                 │    start, floor)  │      │    start, floor)  │
+                                                    └───────────────────┼──────┴───────────────────┤
+                                                     ready ◄── both starts done or timed out       │
+                                                                        ▼ vdd1                     ▼ vdd2
   inp/inn ──► biquad_lq (Q 0.62) ──► biquad_hq (Q 2.18) ──► outp/outn ──► 200 fF sampler
               4 x gm_cell + MIM           4 x gm_cell + MIM
   vcm ◄── vcm_ref (replica inverter on vdd1)
@@ -29,6 +34,7 @@ and it filters again within the wake time after `en` rises.
 | inp, inn | input | 200 mVpp differential nominal, common mode at vcm |
 | outp, outn | output | drive the 200 fF sampler directly |
 | vcm | output | input common-mode reference for the stage in front |
+| ready | output | high once the supply is good, en is high and both rails' start has finished |
 
 ## Results
 
@@ -148,6 +154,19 @@ tunes the filter to 150 MHz, simulates one gm_cell at those rails and common mod
 holds biquad_hq's transistors) and the kit capacitors at the corner, and compares the error and noise model's
 edge and noise with the transistors' (doc/datasheet.md, Error and noise model). It also trims the model on its
 own and prints whether either trim ended on a bound.
+
+The power-up bench tunes the filter to 180 MHz and ramps the supply from 0 V, behind 1 ohm with `en` tied to it
+through 50 ohm and the set points held, over 20 ns, 100 ns, 1 us and 5 us, and once over 20 ns at 150 MHz with the
+set points following the supply. Each record is timed by the wake's criterion from the supply reaching 95 %, and
+prints each rail's peak over its final value and its lowest value, the supply current's peak and the rises of the
+internal enable and of `ready`. The brown-out bench dips the supply, with 20 ns edges, to 50 mV above and below
+the detector's falling threshold and to 0.5 V, for 100 ns and 1 us each, at typical and slow_hot. The threshold
+bench sweeps the supply under the detector alone slowly up and down and reads both thresholds, its current and its
+delay from `en`. The operating bench shows the enabled operating point unique at 3.0 and 3.6 V block by block: the
+detector released alone from its low-supply state, bias_gen alone from its zero-current state, and the whole filter
+with both rails' start latches set each way. A cold op of the whole filter does not converge with the detector in
+front of it, so every bench solves its first op on the same netlist with a buffer of `en` in the detector's place
+and starts from there.
 
 ## Running it
 
