@@ -478,9 +478,12 @@ straight to the internal enable converged. Source stepping scales every supply t
 the bias and both rails on in one step and Newton loses the filter there. Every bench now solves its first op on
 probiq_seed, the same netlist with a buffer of en in the detector's place, and starts the real op from it. From
 3.0 to 3.6 V the detector has one state, supply good, so both have the same operating point. The operating bench
-shows it (rails within 1 mV and the reference within 1 % from the reference's zero-current state, the detector
-released alone from its low-supply state). Seeding the first op from the end of a 250 ns wake worked too, at about
-25 CPU s a bench, and was dropped for the seed.
+shows it block by block: the detector released alone from its low-supply state, bias_gen alone solved from its
+zero-current state, and the whole filter with both rails' start latches set each way. Seeding the first op from the
+end of a 250 ns wake worked too, at about 25 CPU s a bench, and was dropped for the seed. In the first whole run
+with the detector the ops of the edge and stability benches still failed in source stepping, in the broken-loop
+decks of the top-of-range scan and in trim grids far from the saved operating point. Those AC decks now hold the
+seed's buffer in the detector's place too, while every transient keeps the detector.
 
 **An op solved from a wrong state did not converge either.** The operating bench first solved ops with .nodeset
 lines that put the detector low or the reference at zero current, and ngspice failed on them at typical. Each state
