@@ -17,6 +17,14 @@ TRIM_SPAN = 0.4          # first round of the trim, below vset1
 TRIM_NEAR = 0.04         # either side of the offset of an earlier trim
 TRIM_NEAR_ROUNDS = 2
 START_SPAN = 0.1         # of vset1 that one saved operating point serves
+# A wake that carries a failed cold op to the enabled state. Its steps are coarse, because its last point only
+# seeds an op, but it runs until the one-shot's delay node has nearly settled: from the end of a 150 ns wake the op
+# did not converge (power bench, typical).
+WAKE_AT = 5e-9
+WAKE_STOP = 250e-9
+WAKE_TAIL = 1e-9
+WAKE_STEP = 0.5e-9
+WAKE_LONGEST_STEP = 1e-9
 EDGE_TOLERANCE = 0.002   # of the target edge
 TUNING_STEPS = 10
 # A rail counts as regulated while its loop, broken at the sense input, has at least 30 dB of gain at low
@@ -128,17 +136,29 @@ def detector_free(nodesets):
 
 
 def seeded(session, name, vset1, vset2, cell="probiq", supply=None):
-    """.nodeset lines of the enabled operating point, solved from that of probiq_seed.
+    """.nodeset lines of the enabled operating point, solved from that of probiq_seed, or from the end of a wake.
 
-    supply, in volts, replaces the corner's supply.
+    The seed's own cold op failed at vset1 = 2.9 V at fast_cold and slow_cold (edge bench). There the disabled op,
+    which converges and names every node, is followed by a wake of the real netlist, and the op starts from the
+    wake's last point. supply, in volts, replaces the corner's supply.
     """
-    def circuit(cell):
-        text = testbench.netlist(vset1, vset2, cell=cell)
+    def circuit(cell, **options):
+        text = testbench.netlist(vset1, vset2, cell=cell, **options)
         return text if supply is None else text.replace("{vdd}", f"{supply:g}")
 
     seed = f"{name}_seed"
-    session.run(seed, "\n".join([seed_circuit(session.circuits()), circuit("probiq_seed")]), f"op\nprint all > {seed}_op.txt")
-    lines = detector_free(ngspice.nodesets(session.path(f"{seed}_op.txt")))
+    try:
+        session.run(seed, "\n".join([seed_circuit(session.circuits()), circuit("probiq_seed")]), f"op\nprint all > {seed}_op.txt")
+        lines = detector_free(ngspice.nodesets(session.path(f"{seed}_op.txt")))
+    except ngspice.SimulationError:
+        session.run(f"{name}_off", circuit(cell, en="low"), f"op\nprint all > {name}_off.txt")
+        nodes = [line.split("v(", 1)[1].split(")=", 1)[0]
+                 for line in ngspice.nodesets(session.path(f"{name}_off.txt")).split("\n")]
+        control = [f"tran {WAKE_STEP:g} {WAKE_STOP:g} {WAKE_STOP - WAKE_TAIL:g} {WAKE_LONGEST_STEP:g}",
+                   f"wrdata {name}_woken.txt {' '.join(f'v({node})' for node in nodes)}"]
+        session.run(f"{name}_wake", circuit(cell, en=WAKE_AT), "\n".join(control))
+        table = measure.read_table(session.path(f"{name}_woken.txt"), [f"v({node})" for node in nodes])
+        lines = "\n".join(f".nodeset v({node})={table[f'v({node})'][-1]:.6g}" for node in nodes)
     session.run(name, "\n".join([circuit(cell), lines]), f"op\nprint all > {name}_op.txt")
     return ngspice.nodesets(session.path(f"{name}_op.txt"))
 
@@ -335,7 +355,15 @@ class Filter:
                             f"ac lin 3 {REGULATION_FREQUENCY:g} {REGULATION_UNITY:g}",
                             f"let loop = db(-v(xdut.vdd{rail}) / v(xdut.sense{rail}_loop))",
                             f"let low{number} = loop[0]", f"let unity{number} = loop[2]", f"print low{number} unity{number}"]
-            text = self.session.run(name, self.loop_netlist(*points[0], rail), "\n".join(control))
+            try:
+                text = self.session.run(name, self.loop_netlist(*points[0], rail), "\n".join(control))
+            except ngspice.SimulationError:
+                # One run of all the points failed in source stepping at slow_cold (stability bench), where an op
+                # after a large step of vset1 starts far from the saved point. Each point then gets a run of its
+                # own, from an operating point saved near it, and a point that still fails stops the bench.
+                if len(points) == 1:
+                    raise
+                return [found for point in points for found in self.loop_gains([point])]
             gains.append([(printed(text, f"low{number}"), printed(text, f"unity{number}")) for number in range(len(points))])
         return [(low1, low2, unity1, unity2) for (low1, unity1), (low2, unity2) in zip(*gains)]
 
