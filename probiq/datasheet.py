@@ -210,6 +210,26 @@ def powerup(run, corners, brownout_corners):
     return "\n".join(lines)
 
 
+def cpu(run, benches, corners):
+    """CPU seconds of each bench at each corner where it ran, and the most of its mismatch samples."""
+    spec = Path(run) / "spec"
+    lines = ["| bench | " + " | ".join(corners) + " | mismatch samples, most |", "|---|" + "---|" * (len(corners) + 1)]
+    for bench in benches:
+        folder = spec / bench
+        if not folder.is_dir():
+            raise DatasheetError(f"the run holds no folder for bench {bench}")
+        ran = {path.parent.name: path for path in folder.glob("*/command.log")}
+        if not ran:
+            raise DatasheetError(f"bench {bench} has no run")
+        cells = []
+        for corner in corners:
+            cells.append(f"{figure(run, bench, corner, 'cpu_s'):.1f}" if corner in ran else "")
+        samples = [figure(run, bench, where, "cpu_s") for where in ran if " sample " in where or "_sample_" in where]
+        cells.append(f"{max(samples):.1f}" if samples else "")
+        lines.append(f"| {bench} | {' | '.join(cells)} |")
+    return "\n".join(lines)
+
+
 MODEL_FIGURES = (("edge_mhz", "transistors' edge (MHz)", 2), ("model_edge_mhz", "model's edge (MHz)", 2),
                  ("edge_error_signed_pct", "edge error (%)", 2), ("ripple_db", "transistors' ripple (dB)", 3),
                  ("model_ripple_db", "model's ripple (dB)", 3), ("noise_uvrms", "transistors' noise (uVrms)", 1),
@@ -256,7 +276,8 @@ def main(arguments=None):
     for name, body in (("performance", performance(values, config, limits)),
                        ("project", performance(values, config, limits, config["spec"])),
                        ("tuning", tuning(options.run, corners)), ("wake", wake(options.run, corners)),
-                       ("powerup", powerup(options.run, corners, brownout_corners)), ("model", model(options.run, corners))):
+                       ("powerup", powerup(options.run, corners, brownout_corners)), ("model", model(options.run, corners)),
+                       ("cpu", cpu(options.run, [bench["name"] for bench in config["bench"]], corners))):
         text = replace_block(text, name, body, stamp)
     output.write_text(text)
 

@@ -137,6 +137,22 @@ def test_power_up_table_reads_each_corner_and_the_brown_out_corners(tmp_path):
         datasheet.powerup(fresh, CORNERS, ["typical"])
 
 
+def test_cpu_table_reads_every_corner_and_the_slowest_sample(tmp_path):
+    run = tmp_path / "run"
+    for where, seconds in (("typical", 40.0), ("fast_hot", 12.5), ("typical_sample_1", 55.0), ("typical_sample_2", 61.5),
+                           ("typical_sample_3", 50.0)):
+        path = run / "spec" / "power" / where / "command.log"
+        path.parent.mkdir(parents=True)
+        path.write_text(f"power_mw = 46\ncpu_s = {seconds}\n")
+    table = datasheet.cpu(run, ["power"], CORNERS)
+    assert "| power | 40.0 |  |  |  | 12.5 | 61.5 |" in table
+    with pytest.raises(DatasheetError, match="wake"):
+        datasheet.cpu(run, ["power", "wake"], CORNERS)
+    (run / "spec" / "power" / "fast_hot" / "command.log").write_text("power_mw = 46\n")
+    with pytest.raises(DatasheetError, match="cpu_s"):
+        datasheet.cpu(run, ["power"], CORNERS)
+
+
 def test_project_rows_come_from_the_configuration(tmp_path):
     lines = [f"{spec['name']},{where},{number + 0.5},x,schematic" for number, spec in enumerate(CONFIG["spec"])
              for where in ([f"typical sample {sample}" for sample in range(1, spec["samples"] + 1)] if spec.get("samples")

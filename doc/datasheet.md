@@ -209,6 +209,12 @@ The project's own rows, in the same run:
 <!-- begin generated project -->
 <!-- end generated project -->
 
+Each bench's CPU time in seconds (the bench and its ngspice runs, printed as `cpu_s`) in the same run, against the
+plan's budget of 150 s for a transient bench and 90 s for the others:
+
+<!-- begin generated cpu -->
+<!-- end generated cpu -->
+
 The gain bench tunes the whole filter with biquad_hq extracted, but it reads biquad_hq's four cells on schematic
 gm_cells at their places' voltages, because the extraction is flat. In the mismatch samples only biquad_lq's four
 cells carry the filter's own draws.
