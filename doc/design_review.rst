@@ -324,7 +324,8 @@ internal enable, to see each case fail.
        park, the gate return, the clamp logic, the error amplifiers and bias_gen. Supply-good comes from
        supply_monitor, a detector that reads the supply alone. It is open while the supply moves: on ramps from
        0 V the detector's comparator starts in its good state and enable rises at 1.0 to 2.2 V (design failure
-       notes, Power-up with en tied high).
+       notes, Power-up with en tied high). In the CI run of commit eecc533 the power-up peak is still 383.8 mV
+       (fast_cold) and 276.3 mV at typical.
      - powerup_rail_peak and powerup_enable_rises at every corner (pending while open).
    * - P2
      - The start latches, cleared only by en low, fall into "done" during a 20 or 100 ns ramp, and the rails come
@@ -332,7 +333,8 @@ internal enable, to see each case fail.
        the circuits of 8e46b1a gave vdd1 +73 mV at fast_cold (20 ns) and vdd2 +107 mV at typical (100 ns).
      - two start-ups of the same part
      - The same internal enable holds every latch clear until the supply is good.
-     - powerup_rail_peak, and powerup_mismatch_rail_peak in 5 samples of the 100 ns ramp.
+     - powerup_rail_peak, and powerup_mismatch_rail_peak in 5 samples of the 100 ns ramp (93.1 to 140.9 mV in
+       the CI run of eecc533, pending).
    * - PR1
      - A power-up row that times settling alone passes P1 and P2, which settle within 110 ns of the supply
        reaching 95 % while the rails peak up to +1.07 V.
@@ -365,7 +367,9 @@ internal enable, to see each case fail.
      - restarts in an unknown state
      - The floor and the detector above. A dip that stays above the falling trip still overshoots on its return at
        the slow corners, because a fixed floor sits too far from the load actually carried (design failure notes).
-       The clamp's crowbar on a dip below the trip is 5.5 to 9.9 mA, so the clamp was left as it is.
+       The clamp's crowbar on a dip below the trip is 5.5 to 9.9 mA, so the clamp was left as it is. In the CI run
+       of eecc533 the brown-out peak is 64.5 mV at typical and 144.9 mV at slow_hot, and no dip, not even to
+       0.5 V, drops the enable.
      - the brownout bench at typical and slow_hot: brownout, brownout_rail_peak, brownout_rail_dip,
        brownout_enable_rises (at most one restart a dip) and brownout_deep_reset (a dip to 0.5 V restarts once).
    * - PR5

@@ -38,94 +38,59 @@ its thresholds on a slowly moving supply, but on supply ramps and dips it does n
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` on a fresh clone of commit 955d80f with an empty HOME
-(2026-12-23, 17 min 49 s on eight cores, 102 CPU minutes, with helper simulations sharing the machine). It ran the
-293 unit tests and every configuration in signoff/: `signoff run signoff/biquad_hq.toml` ended SIGNOFF PASS and
-`signoff run signoff/probiq.toml` ended SIGNOFF OPEN, with dc_gain_mismatch as the only failing row, listed in
-`signoff/pending`. The datasheet (doc/datasheet.md) gives every row at every corner from the same run.
+The figures below come from one CI run, `.ci/run` on a fresh clone of commit eecc533 with an empty HOME
+(2026-12-24, on eight cores). It ran the unit tests and every configuration in signoff/: `signoff run
+signoff/biquad_hq.toml` ended SIGNOFF PASS and `signoff run signoff/probiq.toml` ended SIGNOFF OPEN, with every
+failing row listed in `signoff/pending`. doc/datasheet.md gives every row, the locked ones and the project's own,
+at every corner from the same run, with each bench's CPU time. biquad_hq is simulated from its extraction in every
+row (Magic's capacitance-only extraction of the drawn layout with its parallel fingers merged, `make extraction`,
+doc/layout.md), and the other blocks are hand-written netlists with estimated wire loads.
 
-biquad_hq is simulated from its extraction in every row. That is Magic's capacitance-only extraction of the drawn
-layout with its parallel fingers merged (`make extraction`, doc/layout.md). The other blocks are hand-written
-netlists with estimated wire loads. The tool's table calls these rows "met on the schematic" because it names
-the listed cells that have no layout. Each row holds at every corner of the specification unless it names fewer.
-"Worst" is the worst corner or mismatch sample.
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| edge_low / edge_high | at most 120 / at least 180 MHz | 81.5 / 191.8 MHz | fast_hot / slow_hot | met |
+| ripple, ripple_mismatch | at most 1 dB | 0.236 / 0.195 dB | slow_cold / sample 2 | met |
+| hd3 | at most -40 dBc | -60.3 dBc | fast_cold | met, and the -45 dBc stretch goal |
+| dc_gain | at least 40 dB | 45.2 dB | fast_hot | met |
+| dc_gain_mismatch | at least 40 dB | 38.58 dB | sample 6 of 10 | open, pending |
+| wake | at most 200 ns | 92.6 ns | slow_hot | met, and the 100 ns stretch goal |
+| noise | at most 400 uVrms | 280.5 uVrms | slow_hot | met |
+| power | at most 60 mW | 47.2 mW | typical only | met |
+| disabled_current | at most 5 uA | 0.424 uA | fast_hot only | met, the supply detector included |
+| function, function_typical | -1 to 1 dB, at least 35 dB | -0.118 dB, 41.9 dB | fast_cold, typical | met |
+| vdd1 / vdd2 phase margin | at least 45 deg | 64.4 / 65.7 deg | fast_cold | met, and both gain margins |
+| bias_startup | at most 100 ns | no value at fast_hot | fast_hot, 1 us ramp | open, pending |
+| model_edge | at most 3 % | 0.124 % | fast_cold | met |
 
-| row | limit | typical | worst | where | status |
-|---|---|---|---|---|---|
-| edge_low | at most 120 MHz | 46.0 MHz | 81.5 MHz | fast_hot | met |
-| edge_high | at least 180 MHz | 293.7 MHz | 191.9 MHz | slow_hot | met, at vset1 = 2.65 V, the highest vset1 at which both loops keep their gain there |
-| ripple (150 MHz edge) | at most 1 dB | 0.129 dB | 0.236 dB | slow_cold | met |
-| ripple_mismatch (5 samples) | at most 1 dB | | 0.201 dB | sample 2 | met |
-| hd3 (worst of 120, 150, 180 MHz) | at most -40 dBc | -62.5 dBc | -60.4 dBc | fast_cold | met, and the -45 dBc stretch goal |
-| dc_gain (120, 150, 180 MHz) | at least 40 dB | 63.1 dB | 45.2 dB | fast_hot | met |
-| dc_gain_mismatch (10 samples) | at least 40 dB | | 38.9 dB | sample 6 | missed in 1 of 10 samples, pending |
-| dc_gain_untrimmed | reported | 30.0 dB | 28.4 dB | slow_hot | reported |
-| wake (120, 150, 180 MHz, full discharge and 10 to 50 ns off) | at most 200 ns | 63.6 ns | 91.5 ns | slow_hot | met, and the 100 ns stretch goal at every corner |
-| noise (1 MHz to the edge) | at most 400 uVrms | 245.3 uVrms | 280.5 uVrms | slow_hot | met |
-| power (150 MHz edge) | at most 60 mW | 46.8 mW | | typical only | met |
-| disabled_current | at most 5 uA | | 0.106 uA | fast_hot only | met, 20.3 ns after en falls |
-| function (10 MHz gain, woken from en) | -1 to 1 dB | -0.015 dB | -0.118 dB | fast_cold | met |
-| function_typical (10 MHz less 400 MHz) | at least 35 dB | 41.9 dB | | typical only | met |
-| vdd1_phase_margin | at least 45 deg | 69.0 deg | 64.4 deg | fast_cold | met |
-| vdd1_gain_margin | at least 10 dB | 23.6 dB | 22.4 dB | fast_cold | met |
-| vdd2_phase_margin | at least 45 deg | 69.4 deg | 65.6 deg | fast_cold | met |
-| vdd2_gain_margin | at least 10 dB | 26.3 dB | 25.5 dB | fast_cold | met |
-| bias_startup | at most 100 ns | 13.6 ns | 16.6 ns | slow_cold | met, from en and from a 20 ns supply ramp only |
-| model_edge (150 MHz edge, model against transistors) | at most 3 % | 0.113 % | 0.124 % | fast_cold | met |
-| rail_dip (the project's own row) | at least -20 mV | -13.9 mV | -14.6 mV | fast_hot | met |
-| model_trim_bound (the project's own row) | at most 0 | 0 | 0 | | met |
+The project's own rows, in the same run:
 
-The stability rows take the worst of three loads: the filter tuned to 120 and 180 MHz, and the highest regulated
-vset1. In the gm_gain bench, biquad_lq's four cells carry the filter's own mismatch draws, which the bench proves
-in every sample by the DC currents of the cells adding up to zero on each node of the filter (0.0001 uA at most).
-biquad_hq's four places are read on schematic cells with draws of their own, because the extraction is flat, and
-the bench prints that only 4 of the 8 cells carry the filter's draws. In the wake bench the rails overshoot by
-23.8 mV at most (vdd1, slow_cold), never fall below -14.6 mV, and the differential output with no input moves by
-3.3 mV at most.
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| rail_dip, wake_rail_peak | at least -20 mV, at most 50 mV | -14.6 mV, 24.8 mV | fast_hot, slow_cold | met |
+| supply_trip_rise (and 10 samples) | at most 3.0 V | 2.744 V (2.661 V) | slow_cold (sample 1) | met |
+| supply_trip_fall, supply_hysteresis | at least 2.2 V, at least 100 mV | 2.321 V, 178.6 mV | fast_hot, slow_cold | met |
+| op_unique_rails, op_unique_reference, op_unique_detector | 1 mV, 1 %, 50 us | 0.0002 mV, 0 %, 11.0 us | | met |
+| powerup | at most 200 ns | no value | every corner | open, pending |
+| powerup_rail_peak (and 5 samples) | at most 50 mV | 383.8 mV (140.9 mV) | fast_cold (sample 3) | open, pending |
+| powerup_enable_rises | exactly 1 | 0 | typical | open, pending |
+| powerup_ready_rises, powerup_rail_dip | exactly 1, at least -20 mV | 1, -0.1 mV | | met |
+| brownout, brownout_enable_rises | at most 200 ns, at most 1 | 117.6 ns, 0 | slow_hot | met |
+| brownout_rail_peak | at most 50 mV | 144.9 mV | slow_hot | unmet after three attempts, pending |
+| brownout_deep_reset | exactly 1 | 0 | typical | open, pending |
+| model_trim_bound | at most 0 | 0 | | met |
 
-biquad_hq's own configuration, in the same run:
+The power-up rows miss because the supply detector, right on a slowly moving supply, raises the enable early on a
+ramp from 0 V and does not see short dips (doc/failures.md, Power-up with en tied high). The start-up row's new
+1 us supply ramp misses at fast_hot for the same reason: the enable rises early, falls again, and the reference is
+still off 300 ns after the supply reaches 95 %. dc_gain_mismatch waits for the master that sets vdd2 from the
+filter's own cells.
 
-| row | limit | typical | worst | where | status |
-|---|---|---|---|---|---|
-| drc, lvs, pex | zero errors, a match, the extraction | | | | passed |
-| hq_hd3 (block alone, extracted) | at most -40 dBc | -70.8 dBc | -60.8 dBc | slow_cold | met |
-| hq_peak_shift (extracted against schematic) | -2 to 2 % | 0.32 % | 0.61 % | fast_cold | met |
-| hq_peaking_shift (extracted against schematic) | -0.15 to 0.15 dB | 0.021 dB | 0.025 dB | fast_hot | met |
-
-The three planted faults are caught in the same run. The Vdd1 compensation capacitor at a tenth of its value
-takes vdd1_phase_margin to 33.9 to 40.3 degrees. biquad_lq's damping cell with its negative input left on the
-section's input still tunes to 150 MHz at every corner, and the model misses the transistors' edge by 12.9 to
-15.4 %. One C1 unit of the layout wired to C2 fails LVS. The crossings of the corner ranges were last run outside
-CI by `make crossings` at commit 5ad7334, with the regulators and benches of that commit, and have not been run
-again on the present rails (doc/crossings.md). The long records on the model (`make records`,
-doc/model_records.md) were last run at commit 69acb58, before the model took its conductances over the band, and
-the datasheet's plots (`make plots`, doc/plots.md) at commit e8f07e1, before the rails were repaired; neither was
-run again. `signoff/pending` lists dc_gain_mismatch, which the master that sets vdd2 from the filter's own cells
-is to close, and the power-on reset, which is not built yet: with en tied high the start pulse fires only on a
-fast supply ramp.
-
-### Bench CPU time
-
-CPU seconds of each bench run (the bench and its ngspice runs), printed by the bench as `cpu_s` in the same CI
-run, with helper simulations sharing the machine. The plan's budget is 150 s for a transient bench (hd3, wake,
-power, disabled, function, startup, hq_block) and 90 s for the others. hd3 exceeds it at the slow corners
-and wake at slow_hot, and gm_gain and stability exceed theirs at three and four corners, since the stability
-bench gained its third load.
-
-| bench | typical | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| edge | 56.7 | 79.3 | 75.7 | 52.0 | 52.1 |
-| ripple | 36.7 | 47.9 | 45.8 | 45.4 | 34.7 |
-| hd3 | 147.1 | 165.7 | 158.2 | 137.4 | 139.7 |
-| gm_gain | 84.6 | 94.1 | 103.2 | 69.7 | 82.4 |
-| wake | 139.3 | 147.2 | 155.7 | 126.2 | 133.8 |
-| noise | 36.1 | 45.4 | 45.4 | 44.4 | 36.2 |
-| power | 40.7 | | | | |
-| disabled | | | | | 9.5 |
-| function | 88.3 | 97.2 | 98.4 | 99.9 | 90.5 |
-| stability | 91.4 | 114.5 | 127.1 | 95.3 | 109.3 |
-| startup | 4.2 | 4.4 | 6.0 | 4.4 | 4.5 |
-| model | 44.4 | 53.9 | 53.5 | 53.9 | 42.3 |
+The planted faults are caught in the same run: the vdd1 compensation capacitor at a tenth of its value fails
+vdd1_phase_margin, the damping-input slip in biquad_lq fails model_edge, and one C1 unit of the layout wired to C2
+fails LVS. The crossings of the corner ranges (`make crossings`, doc/crossings.md) were last run at commit 5ad7334,
+and they now include the detector's threshold bench but were not run again. The long records on the model (`make
+records`) were last run at commit 69acb58 and the datasheet's plots (`make plots`) at commit e8f07e1; neither was
+run again.
 
 ### How the benches work
 
@@ -185,8 +150,8 @@ make test       # the unit tests, then every configuration in signoff/, whole
 make datasheet  # the datasheet's tables from the last whole run of signoff/probiq.toml
 ```
 
-`make typical` ran all twelve benches in 2 min 50 s on eight cores (830 CPU s) on a fresh clone of commit 865f2a7
-with an empty HOME, after `make setup extraction`.
+`make typical` ran the twelve benches of commit 865f2a7 in 2 min 50 s on eight cores (830 CPU s), on a fresh clone
+with an empty HOME, after `make setup extraction`. It has not been timed since the power-up benches were added.
 
 `make` sets up a virtual environment in build/venv with numpy, scipy, matplotlib and pytest on the first call.
 Each bench is a Python command under benches/ that the sign-off tool runs once per corner and mismatch sample,
