@@ -15,6 +15,7 @@ import tomllib
 from pathlib import Path
 
 CONFIG = Path("signoff/probiq.toml")
+PENDING = Path("signoff/pending")
 LIMITS = Path("signoff/probiq.limits.toml")
 TUNINGS = ("120", "150", "180")
 DISABLED_CORNER = "fast_hot"
@@ -63,11 +64,31 @@ def printed(path):
     return found
 
 
+def printed_or_none(path):
+    """The figures of a log, or none where it printed none."""
+    try:
+        return printed(path)
+    except DatasheetError:
+        return {}
+
+
 def figure(run, bench, corner, name):
     found = printed(Path(run) / "spec" / bench / corner / "command.log")
     if name not in found:
         raise DatasheetError(f"{bench} at {corner} printed no {name}")
     return found[name]
+
+
+def pending_rows(text, design):
+    """Names of the rows that the pending list holds for design, from keys design:spec:ROW."""
+    found = set()
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        parts = line.split()[0].split(":")
+        if len(parts) == 3 and parts[0] == design and parts[1] == "spec":
+            found.add(parts[2])
+    return found
 
 
 def sources(config, limits):
@@ -105,10 +126,11 @@ def _number(value):
     return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
-def performance(values, config, limits, specs=None):
+def performance(values, config, limits, specs=None, pending=()):
     """Every row: its limit, the figure at each corner, the worst mismatch sample, and where it comes from.
 
-    The rows are the locked ones, or specs, the project's own rows from the configuration.
+    The rows are the locked ones, or specs, the project's own rows from the configuration. A row named in pending
+    may lack a figure, which its cell says; any other missing figure fails.
     """
     corners = [corner["name"] for corner in limits["corner"]]
     specs = limits["spec"] if specs is None else specs
@@ -120,7 +142,7 @@ def performance(values, config, limits, specs=None):
         samples = sorted(((where, value) for (row, where), (value, _) in values.items()
                           if row == name and " sample " in where), key=lambda item: item[1])
         if spec.get("samples"):
-            if len(samples) != spec["samples"]:
+            if len(samples) != spec["samples"] and name not in pending:
                 raise DatasheetError(f"row {name}: {len(samples)} mismatch samples in the run, {spec['samples']} asked")
             worst = samples[-1] if "max" in spec and "min" not in spec else samples[0]
             cells = [""] * len(corners) + [f"{_number(worst[1])} (sample {worst[0].split(' sample ')[1]} of {len(samples)})"]
@@ -131,7 +153,9 @@ def performance(values, config, limits, specs=None):
                 if corner not in wanted:
                     cells.append("")
                 elif (name, corner) not in values:
-                    raise DatasheetError(f"row {name} has no figure at {corner}")
+                    if name not in pending:
+                        raise DatasheetError(f"row {name} has no figure at {corner}")
+                    cells.append("no value")
                 else:
                     cells.append(_number(values[(name, corner)][0]))
             cells.append("")
@@ -223,7 +247,12 @@ def cpu(run, benches, corners):
             raise DatasheetError(f"bench {bench} has no run")
         cells = []
         for corner in corners:
-            cells.append(f"{figure(run, bench, corner, 'cpu_s'):.1f}" if corner in ran else "")
+            if corner not in ran:
+                cells.append("")
+            elif "Traceback" in ran[corner].read_text() and "cpu_s" not in printed_or_none(ran[corner]):
+                cells.append("failed")
+            else:
+                cells.append(f"{figure(run, bench, corner, 'cpu_s'):.1f}")
         samples = [figure(run, bench, where, "cpu_s") for where in ran if " sample " in where or "_sample_" in where]
         cells.append(f"{max(samples):.1f}" if samples else "")
         lines.append(f"| {bench} | {' | '.join(cells)} |")
@@ -265,6 +294,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     config = tomllib.loads(CONFIG.read_text())
+    pending = pending_rows(PENDING.read_text(), config.get("name", CONFIG.stem))
     limits = tomllib.loads(LIMITS.read_text())
     corners = [corner["name"] for corner in limits["corner"]]
     values = read_values(Path(options.run) / "spec" / "values.csv")
@@ -273,8 +303,8 @@ def main(arguments=None):
     output = Path(options.output)
     text = output.read_text()
     brownout_corners = next(spec.get("corners", corners) for spec in config["spec"] if spec["name"] == "brownout")
-    for name, body in (("performance", performance(values, config, limits)),
-                       ("project", performance(values, config, limits, config["spec"])),
+    for name, body in (("performance", performance(values, config, limits, pending=pending)),
+                       ("project", performance(values, config, limits, config["spec"], pending)),
                        ("tuning", tuning(options.run, corners)), ("wake", wake(options.run, corners)),
                        ("powerup", powerup(options.run, corners, brownout_corners)), ("model", model(options.run, corners)),
                        ("cpu", cpu(options.run, [bench["name"] for bench in config["bench"]], corners))):

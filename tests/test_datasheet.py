@@ -148,9 +148,26 @@ def test_cpu_table_reads_every_corner_and_the_slowest_sample(tmp_path):
     assert "| power | 40.0 |  |  |  | 12.5 | 61.5 |" in table
     with pytest.raises(DatasheetError, match="wake"):
         datasheet.cpu(run, ["power", "wake"], CORNERS)
+    (run / "spec" / "power" / "fast_hot" / "command.log").write_text("Traceback (most recent call last):\n")
+    assert "| power | 40.0 |  |  |  | failed | 61.5 |" in datasheet.cpu(run, ["power"], CORNERS)
     (run / "spec" / "power" / "fast_hot" / "command.log").write_text("power_mw = 46\n")
     with pytest.raises(DatasheetError, match="cpu_s"):
         datasheet.cpu(run, ["power"], CORNERS)
+
+
+def test_a_pending_row_may_lack_a_figure_and_no_other_may(tmp_path):
+    text = "\n".join(line for line in run_values().splitlines() if not line.startswith("bias_startup,fast_hot,")) + "\n"
+    (tmp_path / "values.csv").write_text(text)
+    values = datasheet.read_values(tmp_path / "values.csv")
+    table = datasheet.performance(values, CONFIG, LIMITS, pending={"bias_startup"})
+    assert "no value" in next(line for line in table.splitlines() if line.startswith("| bias_startup |"))
+    with pytest.raises(DatasheetError, match="bias_startup"):
+        datasheet.performance(values, CONFIG, LIMITS, pending={"noise"})
+
+
+def test_pending_rows_are_read_for_one_design():
+    text = "probiq:spec:powerup  open: why\nother:spec:noise  open\nprobiq:faults:x  tool: y\nloose_item  not built\n"
+    assert datasheet.pending_rows(text, "probiq") == {"powerup"}
 
 
 def test_project_rows_come_from_the_configuration(tmp_path):
