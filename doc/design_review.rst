@@ -239,7 +239,9 @@ fix column name their runs, and are from the transistors with biquad_hq extracte
      - margin on edge_high and wake; a false datasheet line
      - The vdd1 pass device is 2500 um with 22 pF of compensation and four amplifier slices, and keeps 65.4 dB
        and 9.7 MHz at 2.54 V and slow_hot. A rail counts as regulated only while its loop has at least 30 dB at
-       1 kHz and gain at 5 MHz. The highest regulated vset1 is 2.65 V at slow_hot (3.0 V, 191.9 MHz there) and the whole range up to 2.9 V at typical (3.3 V) (edge bench of commit e349ae9).
+       1 kHz and gain at 5 MHz. The highest regulated vset1 is 2.70 V at typical, 2.70 V at slow_cold, 2.65 V at
+       slow_hot (191.8 MHz there), 2.75 V at fast_cold and 2.55 V at fast_hot, so no corner regulates up to 2.9 V
+       (edge bench, CI run of commit eecc533).
      - edge (vset1_high_v and the loop gains there), and the stability bench's third load at the top of the
        regulated range at every corner.
    * - W4

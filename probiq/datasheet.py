@@ -178,8 +178,9 @@ def tuning(run, corners):
     return "\n".join(lines)
 
 
-def wake(run, corners):
-    """The longest wake at each tuning and corner over the off times that the bench covers."""
+def wake(run, corners, limits):
+    """The longest wake at each tuning and corner over the off times that the bench covers, and the turn-off against
+    the disabled-current limit, which is also the disabled bench's threshold."""
     lines = ["| corner | " + " | ".join(f"wake at {edge} MHz (ns)" for edge in TUNINGS) +
              " | largest rail overshoot (mV) | lowest rail (mV) | largest differential peak (mV) |",
              "|---|" + "---|" * (len(TUNINGS) + 3)]
@@ -201,8 +202,11 @@ def wake(run, corners):
     off = printed(Path(run) / "spec" / "disabled" / DISABLED_CORNER / "command.log")
     if "turn_off_ns" not in off or "disabled_ua" not in off:
         raise DatasheetError(f"disabled at {DISABLED_CORNER} printed no turn_off_ns or disabled_ua")
-    lines += ["", f"At {DISABLED_CORNER} the supply current falls to {off['disabled_ua']:.3g} uA, "
-                  f"{off['turn_off_ns']:.0f} ns after en falls."]
+    limit = next((spec for spec in limits["spec"] if spec["name"] == "disabled_current"), None)
+    if limit is None or "max" not in limit:
+        raise DatasheetError("the limits give no disabled_current maximum")
+    lines += ["", f"At {DISABLED_CORNER} the supply current falls under {limit['max']:g} {limit['unit']} within "
+                  f"{off['turn_off_ns']:.0f} ns of en falling and settles at {off['disabled_ua']:.3g} uA."]
     return "\n".join(lines)
 
 
@@ -305,7 +309,7 @@ def main(arguments=None):
     brownout_corners = next(spec.get("corners", corners) for spec in config["spec"] if spec["name"] == "brownout")
     for name, body in (("performance", performance(values, config, limits, pending=pending)),
                        ("project", performance(values, config, limits, config["spec"], pending)),
-                       ("tuning", tuning(options.run, corners)), ("wake", wake(options.run, corners)),
+                       ("tuning", tuning(options.run, corners)), ("wake", wake(options.run, corners, limits)),
                        ("powerup", powerup(options.run, corners, brownout_corners)), ("model", model(options.run, corners)),
                        ("cpu", cpu(options.run, [bench["name"] for bench in config["bench"]], corners))):
         text = replace_block(text, name, body, stamp)

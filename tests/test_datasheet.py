@@ -114,9 +114,13 @@ def test_tuning_wake_and_model_tables_read_each_corner(tmp_path):
     tuning = datasheet.tuning(run, CORNERS)
     assert "| typical | 1.620 | 24.0 | 1.650 | 30.0 | 1.680 | 36.0 | 2.90 | 250.0 |" in tuning
     assert "| fast_hot | 2.020 | 24.0 |" in tuning
-    wake = datasheet.wake(run, CORNERS)
+    wake = datasheet.wake(run, CORNERS, LIMITS)
     assert "| slow_cold | 61.0 | 76.0 | 91.0 | 23.3 | -6.0 | 41.0 |" in wake
-    assert "falls to 0.0454 uA, 217 ns after en falls" in wake
+    assert "falls under 5 uA within 217 ns of en falling and settles at 0.0454 uA." in wake
+    tighter = {"spec": [dict(LIMITS_BY_NAME["disabled_current"], max=2)]}
+    assert "falls under 2 uA within 217 ns" in datasheet.wake(run, CORNERS, tighter)
+    with pytest.raises(DatasheetError, match="disabled_current"):
+        datasheet.wake(run, CORNERS, {"spec": [LIMITS_BY_NAME["power"]]})
     model = datasheet.model(run, CORNERS)
     assert "| slow_hot | 0.20 | 1.20 | 2.20 |" in model
 
@@ -193,7 +197,7 @@ def test_a_figure_that_a_bench_did_not_print_fails(tmp_path):
     log = run / "spec" / "wake" / "fast_cold" / "command.log"
     log.write_text(log.read_text().replace("diff_peak_mv", "diff_peak"))
     with pytest.raises(DatasheetError, match="diff_peak_mv"):
-        datasheet.wake(run, CORNERS)
+        datasheet.wake(run, CORNERS, LIMITS)
     log.write_text(log.read_text().replace("diff_peak", "diff_peak_mv"))
     fresh = write_run(tmp_path / "fresh")
     (fresh / "spec" / "edge" / "slow_cold" / "command.log").unlink()
@@ -201,7 +205,7 @@ def test_a_figure_that_a_bench_did_not_print_fails(tmp_path):
         datasheet.tuning(fresh, CORNERS)
     (run / "spec" / "disabled" / "fast_hot" / "command.log").write_text("disabled_ua = 0.05\n")
     with pytest.raises(DatasheetError, match="turn_off_ns"):
-        datasheet.wake(run, CORNERS)
+        datasheet.wake(run, CORNERS, LIMITS)
     (run / "spec" / "model" / "typical" / "command.log").unlink()
     with pytest.raises(DatasheetError):
         datasheet.model(run, CORNERS)
