@@ -29,8 +29,8 @@ its thresholds on a slowly moving supply, but on supply ramps and dips it does n
 |---|---|---|
 | vdda, vssa | supply | 3.0 to 3.6 V, the only supply |
 | en | input | high: filter on; low: rails and bias off, leakage only |
-| vset1 | input | Vdd1 set point, 1.45 V to the highest regulated vset1 of the datasheet's tuning table (2.55 V at fast_hot), sets the edge |
-| vset2 | input | Vdd2 set point, the trim for the vset1 in use, 19 to 95 mV below it at the 120 to 180 MHz tunings (datasheet, Tuning) |
+| vset1 | input | Vdd1 set point, 1.45 V to the highest regulated vset1 of the datasheet's tuning table (2.55 V at fast_hot in the CI run of eecc533, biquad_hq extracted), sets the edge |
+| vset2 | input | Vdd2 set point, the trim for the vset1 in use, 19 to 95 mV below it at the 120 to 180 MHz tunings (datasheet, Tuning, CI run of eecc533) |
 | inp, inn | input | 200 mVpp differential nominal, common mode at vcm |
 | outp, outn | output | drive the 200 fF sampler directly |
 | vcm | output | input common-mode reference for the stage in front |
@@ -58,7 +58,7 @@ doc/layout.md), and the other blocks are hand-written netlists with estimated wi
 | power | at most 60 mW | 47.2 mW | typical only | met |
 | disabled_current | at most 5 uA | 0.424 uA | fast_hot only | met, the supply detector included |
 | function, function_typical | -1 to 1 dB, at least 35 dB | -0.118 dB, 41.9 dB | fast_cold, typical | met |
-| vdd1 / vdd2 phase margin | at least 45 deg | 64.4 / 65.7 deg | fast_cold | met at the 120 to 180 MHz tunings and the top of the regulated range, and both gain margins; below 45 deg at slow_cold at the bottom of the vset1 range (1.45 V) |
+| vdd1 / vdd2 phase margin | at least 45 deg | 64.4 / 65.7 deg | fast_cold | met at the 120 to 180 MHz tunings and the top of the regulated range, and both gain margins; 33.0 / 31.4 deg at slow_cold at the bottom of the vset1 range (1.45 V), from one loop run outside the sign-off at commit 2baefc6 (datasheet, Performance) |
 | bias_startup | at most 100 ns | no value at fast_hot | fast_hot, 1 us ramp | open, pending |
 | model_edge | at most 3 % | 0.124 % | fast_cold | met |
 
